@@ -1,0 +1,21 @@
+ODEC sfdr: 53 cycles in 128 periods after eight of warm-up
+.param fclk=4e9
+.param per={1/fclk}
+.param tlaunch=169p
+.csparam stop={142*per}
+
+.include $ROOT/circuits/odec_top.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/start.inc
+.include $ROOT/benches/clock.inc
+.include $ROOT/benches/idle.inc
+.include $ROOT/benches/stim_tone53.inc
+
+.control
+save v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep)
+tran 5p $&stop 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata sfdr.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep)
+.endc
+.end

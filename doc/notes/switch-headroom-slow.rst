@@ -1,0 +1,13 @@
+Switch source node at the slow corner
+=====================================
+
+The plan gave the switch pairs 0.12 V of overdrive with their common source near 0.44 V at the slow corner.
+At ss, 1.08 V and -20 C, with the source lifted above the substrate, the sg13_lv switch has a threshold near
+0.52 V. With 330 um of switch drain on each output (5.25 um a unit) the on switch needs 0.73 V of gate drive
+at 1.27 mA, so its source sits at 0.35 V, and reaching 0.44 V would take about 100 um a switch, 2.4 times
+the output capacitance.
+
+The switches keep the planned output capacitance. The cascode gate is set so that the unit drains sit at
+about 0.24 V at typical and 0.19 V at the slow corner, which leaves the cell cascode about 0.15 V. The
+reference leg of odec_bias is cascoded in the same way, so the mirror ratio holds. Full scale at the slow
+corner is 1.8% low in a DC run of bias, core and termination (build/me/c_ss.sp), inside the 2% budget.

@@ -1,0 +1,74 @@
+"""Code sequences of the benches, shared by the stimulus writer and the measurements."""
+
+import math
+
+BITS = 6
+CODES = 1 << BITS
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def binary(word):
+    code = 0
+    while word:
+        code ^= word
+        word >>= 1
+    return code
+
+
+def convert_order():
+    # 37 is odd, so i -> 37 i + 11 visits every code once
+    return [(37 * i + 11) % CODES for i in range(CODES)]
+
+
+def tone(cycles, samples):
+    return [round((CODES - 1) / 2 * (1 + math.sin(2 * math.pi * cycles * n / samples))) for n in range(samples)]
+
+
+def glitch_sequence(hold=4):
+    sequence = []
+    for k in range(1, 8):
+        for code in (8 * k - 1, 8 * k, 8 * k - 1):
+            sequence += [code] * hold
+    return sequence
+
+
+def settle_sequence(hold=8):
+    return [0] * hold + [CODES - 1] * hold + [0] * hold
+
+
+CONVERT = {"warmup": [0] * 4, "codes": convert_order(), "tail": [0] * 6}
+TONE_WARMUP = 8
+TONE_RECORD = 128
+SETTLE_HOLD = 8
+
+
+def tone_sequence(cycles):
+    codes = tone(cycles, TONE_RECORD)
+    return codes[-TONE_WARMUP:] + codes + [0] * 4
+
+
+INL_WARMUP = 4
+INL_BURST = [0] * INL_WARMUP + list(range(CODES)) + [0] * 4
+INL_GAP = 408
+
+
+def inl_sequence():
+    """Ramp, calibration with the clock stopped, ramp again; one code a period of the inl bench's own clock."""
+    return INL_BURST + [0] * INL_GAP + INL_BURST
+
+
+def inl_clock_periods():
+    return list(range(len(INL_BURST))) + list(range(len(INL_BURST) + INL_GAP, 2 * len(INL_BURST) + INL_GAP))
+
+
+SEQUENCES = {
+    "convert": CONVERT["warmup"] + CONVERT["codes"] + CONVERT["tail"],
+    "glitch": [0] * 4 + glitch_sequence() + [0] * 4,
+    "settle": settle_sequence(SETTLE_HOLD) + [0] * 4,
+    "tone53": tone_sequence(53),
+    "tone13": tone_sequence(13),
+    "inl": inl_sequence(),
+}

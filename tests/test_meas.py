@@ -1,0 +1,230 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import codes
+import convert
+from dac import (MeasureError, crossings, endpoint_linearity, glitch_impulse, glitch_impulse_periodic, load_wrdata,
+                 settling_time, settling_time_periodic,
+                 spectrum_figures, worst)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_gray_round_trip_and_neighbours():
+    for code in range(64):
+        assert codes.binary(codes.gray(code)) == code
+    for code in range(63):
+        assert bin(codes.gray(code) ^ codes.gray(code + 1)).count("1") == 1
+
+
+def test_convert_order_visits_every_code_once():
+    assert sorted(codes.convert_order()) == list(range(64))
+    assert codes.convert_order() != list(range(64))
+
+
+def test_tone_is_full_scale():
+    tone = codes.tone(53, 128)
+    assert min(tone) == 0 and max(tone) == 63
+
+
+def test_endpoint_linearity_known_error():
+    levels = 0.01 * np.arange(64)
+    levels[20] += 0.3 * 0.01
+    inl, dnl, lsb = endpoint_linearity(levels)
+    assert lsb == pytest.approx(0.01)
+    assert inl[20] == pytest.approx(0.3)
+    assert dnl[19] == pytest.approx(0.3) and dnl[20] == pytest.approx(-0.3)
+    assert np.abs(np.delete(inl, 20)).max() < 1e-9
+
+
+def test_endpoint_linearity_falling_levels_keep_sign():
+    levels = -0.01 * np.arange(64)
+    levels[5] -= 0.2 * 0.01
+    inl, _, lsb = endpoint_linearity(levels)
+    assert lsb == pytest.approx(-0.01)
+    assert inl[5] == pytest.approx(0.2)
+
+
+def test_endpoint_linearity_needs_distinct_ends():
+    with pytest.raises(MeasureError):
+        endpoint_linearity(np.zeros(64))
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.4, 0.3], [0.3, -0.4, 0.1], [-0.4, 0.3, 0.1]])
+def test_worst_picks_largest_magnitude_in_any_order(values):
+    value, index = worst(values)
+    assert value == -0.4 and values[index] == -0.4
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 4e-9, 401)
+    value = np.sin(2 * np.pi * 1e9 * time)
+    rising = crossings(time, value, 0.5, rising=True)
+    falling = crossings(time, value, 0.5, rising=False)
+    assert rising[0] == pytest.approx(1 / 12 * 1e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(5 / 12 * 1e-9, abs=2e-12)
+
+
+def step_with_bump(area, direction=1.0):
+    time = np.linspace(0, 200e-12, 2001)
+    ideal = np.where(time < 100e-12, 0.0, 0.1 * direction)
+    # triangle of 20 ps base after the step
+    bump = np.interp(time, [110e-12, 120e-12, 130e-12], [0, 2 * area / 20e-12, 0], left=0, right=0)
+    return time, ideal + bump
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_glitch_impulse_known_area(direction):
+    time, value = step_with_bump(1e-12, direction)
+    impulse = glitch_impulse(time, value, 0, 200e-12, 0.0, 0.1 * direction)
+    assert impulse == pytest.approx(1e-12, rel=0.02)
+
+
+def test_glitch_impulse_sign_of_a_dip():
+    time, value = step_with_bump(-0.5e-12)
+    assert glitch_impulse(time, value, 0, 200e-12, 0.0, 0.1) == pytest.approx(-0.5e-12, rel=0.02)
+
+
+def test_glitch_impulse_needs_a_step():
+    time = np.linspace(0, 1e-10, 100)
+    with pytest.raises(MeasureError):
+        glitch_impulse(time, np.zeros(100), 0, 1e-10, 0.0, 0.1)
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_settling_time_of_an_exponential(direction):
+    tau = 15e-12
+    time = np.linspace(0, 400e-12, 40001)
+    value = direction * 0.5 * (1 - np.exp(-np.clip(time - 50e-12, 0, None) / tau))
+    band = 0.5 / 126
+    expected = 50e-12 + tau * math.log(0.5 / band)
+    assert settling_time(time, value, 0.0, direction * 0.5, band) == pytest.approx(expected, rel=0.005)
+
+
+def test_settling_time_unsettled_record_fails():
+    time = np.linspace(0, 100e-12, 101)
+    value = np.where(time < 99e-12, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        settling_time(time, value, 0.0, 0.0, 0.01)
+
+
+def test_spectrum_of_a_known_harmonic():
+    n = np.arange(128)
+    samples = np.sin(2 * np.pi * 53 * n / 128) + 0.01 * np.sin(2 * np.pi * 3 * 53 * n / 128 + 0.3)
+    sfdr, sndr = spectrum_figures(samples, 53)
+    assert sfdr == pytest.approx(40.0, abs=0.01)
+    assert sndr == pytest.approx(40.0, abs=0.01)
+
+
+def test_spectrum_picks_the_larger_of_two_spurs():
+    n = np.arange(128)
+    for first, second in ((0.01, 0.002), (0.002, 0.01)):
+        samples = np.sin(2 * np.pi * 13 * n / 128) + first * np.sin(2 * np.pi * 26 * n / 128) + second * np.sin(2 * np.pi * 39 * n / 128)
+        sfdr, _ = spectrum_figures(samples, 13)
+        assert sfdr == pytest.approx(40.0, abs=0.01)
+
+
+def test_spectrum_on_a_grid_counts_only_the_first_zone():
+    t = np.arange(128 * 16) / 16
+    samples = np.sin(2 * np.pi * 53 * t / 128) + 0.1 * np.sin(2 * np.pi * 200 * t / 128) + 0.001 * np.sin(2 * np.pi * 30 * t / 128)
+    sfdr, _ = spectrum_figures(samples, 53, bins=64)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+
+
+def test_spectrum_refuses_incoherent_record():
+    with pytest.raises(MeasureError):
+        spectrum_figures(np.ones(128), 64)
+    with pytest.raises(MeasureError):
+        spectrum_figures(np.sin(np.arange(128)), 32)
+
+
+@pytest.mark.parametrize("name", ["missing.dat", "empty.dat", "garbled.dat", "short_row.dat"])
+def test_bad_records_fail(name):
+    with pytest.raises(MeasureError):
+        load_wrdata(CASES / name, ["v(outp)"])
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text(" time v(outp)\n 0 1\n 1e-12 1\n")
+    with pytest.raises(MeasureError):
+        load_wrdata(path, ["v(outn)"])
+
+
+def ideal_levels(full_scale_a=10e-3, load=25.0):
+    return (np.arange(64) - 31.5) * 2 * load * full_scale_a / 63
+
+
+def test_convert_counts_nothing_on_an_ideal_dac():
+    wrong, error, full_scale = convert.wrong_codes(ideal_levels(), 25.0)
+    assert wrong == 0 and error < 1e-9
+    assert full_scale == pytest.approx(10e-3)
+
+
+def test_convert_counts_a_code_off_by_more_than_half_an_lsb():
+    levels = ideal_levels()
+    lsb = levels[1] - levels[0]
+    levels[40] += 0.6 * lsb
+    levels[41] += 0.4 * lsb
+    assert convert.wrong_codes(levels, 25.0)[0] == 1
+
+
+def test_convert_fails_every_code_at_eight_milliamperes():
+    assert convert.wrong_codes(ideal_levels(8e-3), 25.0)[0] == 64
+
+
+def test_convert_fails_every_code_with_outputs_exchanged():
+    assert convert.wrong_codes(-ideal_levels(), 25.0)[0] == 64
+
+
+def test_convert_latency_alignment():
+    at_edges = np.zeros(80)
+    start = len(convert.CONVERT["warmup"])
+    for index, code in enumerate(convert.CONVERT["codes"]):
+        at_edges[start + index + 2 + 1] = ideal_levels()[code]
+    levels = convert.levels_by_latency(at_edges, 2)
+    assert np.allclose(levels, ideal_levels())
+    assert convert.wrong_codes(convert.levels_by_latency(at_edges, 1), 25.0)[0] > 32
+
+
+def ripple(time, period):
+    phase = np.mod(time, period)
+    return 0.02 * np.exp(-((phase - 20e-12) / 8e-12) ** 2)
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_periodic_settling_ignores_a_code_independent_ripple(direction):
+    period, tau = 250e-12, 15e-12
+    time = np.linspace(0, 3.2e-9, 320001)
+    step = direction * 0.5 * (1 - np.exp(-np.clip(time - 1e-9 - 50e-12, 0, None) / tau))
+    value = step + ripple(time, period)
+    band = 0.5 / 126
+    expected = 50e-12 + tau * math.log(0.5 / band)
+    assert settling_time_periodic(time, value, 1e-9, period, 4, band) == pytest.approx(expected, rel=0.01)
+    assert settling_time(time, value, 1e-9, direction * 0.5, band) > 1.5e-9
+
+
+def test_periodic_settling_sees_a_slow_tail():
+    period = 250e-12
+    time = np.linspace(0, 4e-9, 40001)
+    value = 0.5 * (time > 1e-9) - 0.01 * np.exp(-np.clip(time - 1e-9, 0, None) / 200e-12) * (time > 1e-9)
+    expected = 200e-12 * math.log(0.01 * (1 - math.exp(-5)) / (0.5 / 126))
+    assert settling_time_periodic(time, value, 1e-9, period, 4, 0.5 / 126) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("area", [1e-12, -0.5e-12])
+def test_periodic_glitch_impulse_removes_the_ripple(area):
+    period = 250e-12
+    time = np.linspace(0, 2.5e-9, 250001)
+    ideal = np.where(time < 1.1e-9, 0.0, 0.1)
+    bump = np.interp(time, [1.12e-9, 1.13e-9, 1.14e-9], [0, 2 * area / 20e-12, 0], left=0, right=0)
+    value = ideal + bump + ripple(time, period)
+    assert glitch_impulse_periodic(time, value, 1.0e-9, period, 2, 2) == pytest.approx(area, rel=0.02)
