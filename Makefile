@@ -27,10 +27,11 @@ check: $(COSIM) $(STIMULI)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# convert with the data launch moved 30 ps either way
+# convert with the data launch moved 30 ps either way from the benches' 169 ps
 launch: $(COSIM) $(STIMULI)
-	for shift in -30p 30p; do for corner in typical slow fast; do \
-	signoff sim signoff/odec.toml convert --corner $$corner --at "tlaunch=$(TLAUNCH)+$$shift" | tee build/launch_$${corner}_$$shift.log; done; done
+	mkdir -p build/launch
+	for tlaunch in 1.39e-10 1.99e-10; do for corner in typical slow fast; do \
+	signoff sim signoff/odec.toml convert --corner $$corner --at tlaunch=$$tlaunch | tee build/launch/$$corner-$$tlaunch.log; done; done
 
 # decoder and replica latency at every corner
 decoder:

@@ -11,6 +11,9 @@ ODEC inl: ramp, power-up calibration in the transient, ramp again
 .include $ROOT/benches/stim_inl.inc
 .include $ROOT/benches/cal_logic.inc
 
+* ground of the calibration logic's drivers
+vvss VSS 0 0
+
 * calibration clock and controls, cmos through 100 ohm
 vcalclk calclks 0 pulse(0 {vdd} 150n 50p 50p 4.95n 10n)
 rcalclk calclks CALCLK 100

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification by reviewers who had no part in it and who worked concrete
 cases through it without simulating. The faults below were shown with a failing case, and each fix is in
 the architecture. A second reading of the plan added R8 to R10. The last column names the test or run that
-covers each one; where that run has not been made yet, the entry says so.
+covers each one; where that run has not been made yet, the entry says so. The figures of these runs are in
+the README's table of results and in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ covers each one; where that run has not been made yet, the entry says so.
        through a replica of the input buffer and decoder.
      - decoder bench (``make decoder``) with every output's latency and the replica's at each corner;
        convert at all three corners; ``make launch`` repeats convert with the data launch moved 30 ps
-       either way.
+       either way (not run yet, and pointless until the clock works at the slow corner).
    * - R3
      - Glitch at slow, 7 to 8. One retimer design for gate loads of 94 to 12 fF made the binary cells
        switch 12 to 22 ps before the MSB cell, about 1.1 pV.s against 1 pV.s.
@@ -51,8 +52,8 @@ covers each one; where that run has not been made yet, the entry says so.
        240 CPU-minutes.
      - serious for the 30-minute aim
      - The inl ramps run on a 500 MHz clock of their own, one edge a code.
-     - the inl bench prints its timepoints and CPU time in its log; the README records the wall time
-       of the CI run.
+     - the inl bench prints its timepoints and CPU time in its log (12,760 timepoints and 14.6 CPU-minutes
+       in one run at typical); the README records the wall time of the sign-off run.
    * - R6
      - Calibration at the fast corner with rppd at bcs. A 15 mV comparator offset is 0.52 LSB there,
        and one search needed +0.86 LSB against a +7/8 LSB range.

@@ -5,8 +5,8 @@ import re
 import numpy as np
 
 from codes import CODES, INL_BURST, INL_WARMUP
-from common import align, main, record, run_folder
-from dac import MeasureError, crossings, endpoint_linearity, sample
+from common import END_OF_PERIOD, align, main, period_ends, record, run_folder
+from dac import MeasureError, crossings, endpoint_linearity
 
 PERIOD = 2e-9
 CELLS = 7
@@ -21,7 +21,9 @@ def bursts(edges):
 
 
 def linearity(data, edges):
-    at_edges = sample(data["time"], data["vdiff"], edges)
+    # an edge too early for its end-of-period sample is dropped; the alignment takes up the shift
+    edges = edges[edges - END_OF_PERIOD * PERIOD >= data["time"][0]]
+    at_edges = period_ends(data, edges, PERIOD)
     shift = align(at_edges, INL_BURST)
     levels = at_edges[INL_WARMUP + shift:INL_WARMUP + shift + CODES]
     if levels.size != CODES:

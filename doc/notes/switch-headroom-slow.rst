@@ -8,6 +8,7 @@ at 1.27 mA, so its source sits at 0.35 V, and reaching 0.44 V would take about 1
 the output capacitance.
 
 The switches keep the planned output capacitance. The cascode gate is set so that the unit drains sit at
-about 0.24 V at typical and 0.19 V at the slow corner, which leaves the cell cascode about 0.15 V. The
-reference leg of odec_bias is cascoded in the same way, so the mirror ratio holds. Full scale at the slow
-corner is 1.8% low in a DC run of bias, core and termination (build/me/c_ss.sp), inside the 2% budget.
+about 0.23 V at typical and 0.20 V at the slow corner, which leaves the cell cascode about 0.13 V there. The
+reference leg of odec_bias is cascoded in the same way, so the mirror ratio holds. With cascodes of 0.13 um
+the full scale at the slow corner was 1.8% low in a DC operating point of bias, core and termination (a
+scratch deck, not committed); with 0.25 um cascodes of twice the width it is 0.4% low in the same deck.

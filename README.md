@@ -23,7 +23,28 @@ trimmed against an eight-unit reference cell by a comparator and a binary search
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
+models. The runs are the sign-off command's own: `signoff run signoff/odec.toml` of the first commit, stopped
+after its convert bench ("run 1"), and `signoff sim signoff/odec.toml BENCH --corner typical` of the second
+commit ("sim"). The last column says whether the row is met at that corner; a row is signed off only when it
+is met at all of its corners, and `signoff/pending` lists every row that is not.
+
+| Row | Limit | Figure | Corner | Run | Met |
+|---|---|---|---|---|---|
+| convert_typical, convert | 0 wrong codes | 46 wrong, worst 1.45 LSB, full scale 9.88 mA | typical | run 1 | no |
+| convert | 0 wrong codes | 38 wrong, worst 1.05 LSB, full scale 10.06 mA | fast | run 1 | no |
+| convert | 0 wrong codes | no clock at the flip-flops | slow | run 1 | no |
+| sfdr | at least 34 dBc | 44.5 dBc (SNDR 36.0 dB) | typical | sim | yes |
+| glitch | at most 1 pV.s | 0.22 pV.s; 2.5 pV.s against a plain step, with the clock ripple | typical | sim | yes |
+| settling | at most 200 ps at slow | 296 ps at typical; on-chip OUTP capacitance 172 fF | typical | sim | no |
+| power | at most 80 mW | 72.3 mW | typical | sim | yes |
+| inl, dnl | at most 0.5 LSB | INL_FIGURES | typical | sim | INL_MET |
+| every row | | not measured: the flip-flop clock collapses | slow | | no |
+| sndr_model, model_agreement, logic and flow rows | | not built | | | no |
+
+At typical the ten cells' delays from their flip-flop clock to the crossing of their switch gates lie
+between 55.7 and 58.6 ps (spread 2.9 ps), and the output carries a clock ripple of 58 mV peak to peak with
+the code held. The inl bench takes INL_CPU of CPU for one run.
 
 ## Use
 
