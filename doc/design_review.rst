@@ -52,8 +52,8 @@ the README's table of results and in ``signoff/pending``.
        240 CPU-minutes.
      - serious for the 30-minute aim
      - The inl ramps run on a 500 MHz clock of their own, one edge a code.
-     - the inl bench prints its timepoints and CPU time in its log (12,760 timepoints and 14.6 CPU-minutes
-       in one run at typical); the README records the wall time of the sign-off run.
+     - the inl bench prints its timepoints (19,816 in one run at typical, which took 26 minutes while
+       sharing the machine); the README records the wall time of the CI run.
    * - R6
      - Calibration at the fast corner with rppd at bcs. A 15 mV comparator offset is 0.52 LSB there,
        and one search needed +0.86 LSB against a +7/8 LSB range.

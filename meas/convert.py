@@ -5,8 +5,8 @@ import os
 import numpy as np
 
 from codes import CODES, CONVERT
-from common import period_ends, clock_edges, effective_load, main, record
-from dac import MeasureError, sample
+from common import clock_edges, effective_load, main, period_ends, record
+from dac import MeasureError
 
 FULL_SCALE_A = 10e-3
 FULL_SCALE_TOLERANCE = 0.02

@@ -5,8 +5,8 @@ import os
 import numpy as np
 
 from codes import SEQUENCES
-from common import period_ends, align, clock_edges, main, record
-from dac import MeasureError, crossings, glitch_impulse, glitch_impulse_periodic, sample, worst
+from common import align, clock_edges, main, period_ends, record
+from dac import MeasureError, crossings, glitch_impulse, glitch_impulse_periodic, worst
 
 CELLS = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "l2", "l1", "l0"]
 

@@ -5,8 +5,8 @@ import os
 import numpy as np
 
 from codes import SEQUENCES, SETTLE_HOLD
-from common import period_ends, align, clock_edges, main, record
-from dac import MeasureError, sample, settling_time_periodic
+from common import align, clock_edges, main, period_ends, record
+from dac import MeasureError, settling_time_periodic
 
 
 def measure():

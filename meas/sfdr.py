@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from codes import TONE_RECORD, TONE_WARMUP, tone_sequence
-from common import period_ends, align, clock_edges, main, record
+from common import align, clock_edges, main, period_ends, record
 from dac import MeasureError, sample, spectrum_figures
 
 POINTS = 16

@@ -8,5 +8,5 @@ at a fanout of 3 and a 20 um trunk, still has edges too slow for a 125 ps half p
 At typical the edges are 53 ps from 10 to 90% and the clock takes 20.9 mW, against 7 mW in the plan.
 
 The replica is a chain of inverters, because stages built from the decoder's AOI gate did not pass a 4 GHz
-clock. It tracks the decoder within 13% at typical and 18% at the fast corner. Every row at the slow corner is
-therefore open, and the clock tree, the flip-flops' clock load and the replica are the next work on the clock.
+clock. It tracks the decoder within 13% at typical and 18% at the fast corner. Every 4 GS/s row at the slow corner is
+therefore open (the inl bench, clocked at 500 MHz, works there), and the clock tree, the flip-flops' clock load and the replica are the next work on the clock.

@@ -25,9 +25,10 @@ trimmed against an eight-unit reference cell by a comparator and a binary search
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
 models. The runs are the sign-off command's own: `signoff run signoff/odec.toml` of the first commit, stopped
-after its convert bench ("run 1"), and `signoff sim signoff/odec.toml BENCH --corner typical` of the second
-commit ("sim"). The last column says whether the row is met at that corner; a row is signed off only when it
-is met at all of its corners, and `signoff/pending` lists every row that is not.
+after its convert bench ("run 1"), `signoff sim signoff/odec.toml BENCH --corner typical` of the second
+commit ("sim"), and the `signoff run` of `.ci/run` on a fresh clone of the second commit ("CI"). The last
+column says whether the row is met at that corner; a row is signed off only when it is met at all of its
+corners, and `signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Run | Met |
 |---|---|---|---|---|---|
@@ -38,13 +39,15 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 | glitch | at most 1 pV.s | 0.22 pV.s; 2.5 pV.s against a plain step, with the clock ripple | typical | sim | yes |
 | settling | at most 200 ps at slow | 296 ps at typical; on-chip OUTP capacitance 172 fF | typical | sim | no |
 | power | at most 80 mW | 72.3 mW | typical | sim | yes |
-| inl, dnl | at most 0.5 LSB | INL_FIGURES | typical | sim | INL_MET |
-| every row | | not measured: the flip-flop clock collapses | slow | | no |
+| inl | at most 0.5 LSB | worst of five samples after calibration 0.136, 0.147 and 0.130 LSB (before calibration 0.185, 0.223, 0.164) | typical, slow, fast | CI | yes |
+| dnl | at most 0.5 LSB | worst of five samples after calibration 0.123, 0.139 and 0.109 LSB | typical, slow, fast | CI | yes |
+| every 4 GS/s row | | not measured: the flip-flop clock collapses | slow | CI | no |
+| every 5 GS/s stretch row | | not measured at most corners: the flip-flop clock misses edges | | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
 At typical the ten cells' delays from their flip-flop clock to the crossing of their switch gates lie
 between 55.7 and 58.6 ps (spread 2.9 ps), and the output carries a clock ripple of 58 mV peak to peak with
-the code held. The inl bench takes INL_CPU of CPU for one run.
+the code held. One run of the inl bench took 19,816 timepoints and 26 minutes while sharing the machine.
 
 ## Use
 
@@ -55,6 +58,9 @@ the code held. The inl bench takes INL_CPU of CPU for one run.
 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages
 it needs from PyPI (pytest, numpy, matplotlib) and the Debian packages make, g++ and python3-venv.
+
+The CI run of the second commit (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,906 s, of which the
+fifteen inl runs take most, against the 30-minute aim. It ended `SIGNOFF OPEN`.
 
 Other targets: `make decoder` prints the decoder and replica latency at each corner, and `make launch` repeats
 convert at every corner with the data launch moved 30 ps either way.
