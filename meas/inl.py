@@ -32,7 +32,7 @@ def linearity(data, edges):
     return float(np.abs(inl).max()), float(np.abs(dnl).max())
 
 
-def trim_codes():
+def trim_codes(supply):
     """Two's complement trim of each MSB cell, from the bits the bench printed at the end of the run."""
     text = (run_folder() / "inl_trim.txt").read_text() if (run_folder() / "inl_trim.txt").is_file() else ""
     values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M))
@@ -40,12 +40,11 @@ def trim_codes():
     if any(name not in values for name in names):
         raise MeasureError("inl_trim.txt lacks the calibration result")
     bits = {name: float(values[name]) for name in names}
-    high = max(bits.values())
-    if bits["caldone"] < high / 2:
+    if bits["caldone"] < supply / 2:
         raise MeasureError("calibration did not finish")
     codes = {}
     for cell in range(CELLS):
-        word = sum((bits[f"trim{4 * cell + b}"] > high / 2) << b for b in range(4))
+        word = sum((bits[f"trim{4 * cell + b}"] > supply / 2) << b for b in range(4))
         codes[f"trim_cell{cell + 1}"] = word - 16 if word & 8 else word
     return codes
 
@@ -58,7 +57,7 @@ def measure():
     inl_before, dnl_before = linearity(data, before)
     inl_after, dnl_after = linearity(data, after)
     figures = {"inl_lsb": inl_after, "dnl_lsb": dnl_after, "inl_before_lsb": inl_before, "dnl_before_lsb": dnl_before}
-    return figures | trim_codes()
+    return figures | trim_codes(supply)
 
 
 if __name__ == "__main__":

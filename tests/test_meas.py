@@ -228,3 +228,32 @@ def test_periodic_glitch_impulse_removes_the_ripple(area):
     bump = np.interp(time, [1.12e-9, 1.13e-9, 1.14e-9], [0, 2 * area / 20e-12, 0], left=0, right=0)
     value = ideal + bump + ripple(time, period)
     assert glitch_impulse_periodic(time, value, 1.0e-9, period, 2, 2) == pytest.approx(area, rel=0.02)
+
+
+def write_trims(folder, done, bits):
+    names = ["caldone"] + [f"trim{i}" for i in range(28)]
+    values = [done] + bits
+    (folder / "inl_trim.txt").write_text("".join(f"{name} = {value}\n" for name, value in zip(names, values)))
+
+
+def test_trim_codes_read_twos_complement(tmp_path, monkeypatch):
+    import inl
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bits = [0.0] * 28
+    bits[0:4] = [1.2, 0.0, 0.0, 0.0]
+    bits[4:8] = [1.2, 1.2, 1.2, 1.2]
+    bits[8:12] = [0.0, 0.0, 0.0, 1.2]
+    write_trims(tmp_path, 1.2, bits)
+    codes = inl.trim_codes(1.2)
+    assert (codes["trim_cell1"], codes["trim_cell2"], codes["trim_cell3"], codes["trim_cell4"]) == (1, -1, -8, 0)
+
+
+def test_trim_codes_refuse_an_unfinished_calibration(tmp_path, monkeypatch):
+    import inl
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_trims(tmp_path, 0.0, [0.0] * 28)
+    with pytest.raises(MeasureError):
+        inl.trim_codes(1.2)
+    (tmp_path / "inl_trim.txt").write_text("caldone = 1.2\n")
+    with pytest.raises(MeasureError):
+        inl.trim_codes(1.2)
