@@ -6,6 +6,7 @@ import pytest
 
 import codes
 import convert
+import inl
 from dac import (MeasureError, crossings, endpoint_linearity, glitch_impulse, glitch_impulse_periodic, load_wrdata,
                  settling_time, settling_time_periodic,
                  spectrum_figures, worst)
@@ -237,7 +238,6 @@ def write_trims(folder, done, bits):
 
 
 def test_trim_codes_read_twos_complement(tmp_path, monkeypatch):
-    import inl
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     bits = [0.0] * 28
     bits[0:4] = [1.2, 0.0, 0.0, 0.0]
@@ -249,7 +249,6 @@ def test_trim_codes_read_twos_complement(tmp_path, monkeypatch):
 
 
 def test_trim_codes_refuse_an_unfinished_calibration(tmp_path, monkeypatch):
-    import inl
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_trims(tmp_path, 0.0, [0.0] * 28)
     with pytest.raises(MeasureError):
