@@ -5,6 +5,8 @@ COSIM := $(RTL_OUT)/odec_cal_cosim.so
 RTL := rtl/odec_cal_cosim.sv rtl/odec_cal.sv
 NGSPICE_SRC := $(realpath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 STIMULI := $(addprefix benches/stim_,$(addsuffix .inc,convert glitch settle tone53 tone13 inl))
+LAYOUT := build/layout/odec_core.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: $(COSIM) $(STIMULI)
 	signoff sim signoff/odec.toml convert --corner typical
@@ -22,7 +24,13 @@ $(COSIM): $(RTL)
 $(STIMULI) &: meas/stimulus.py meas/codes.py
 	$(PYTHON) meas/stimulus.py benches
 
-check: $(COSIM) $(STIMULI)
+# the kit's PCells come from its KLayout macros, which KLAYOUT_PATH brings in
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/odec_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/odec_core.py
+
+check: $(COSIM) $(STIMULI) $(LAYOUT)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -40,4 +48,4 @@ decoder:
 clean:
 	rm -rf build
 
-.PHONY: all check launch decoder clean
+.PHONY: all check layout launch decoder clean

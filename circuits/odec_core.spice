@@ -66,22 +66,6 @@ xsnl1 OUTN QNL1 SL1 VSS sg13_lv_nmos w=10.5u l=0.13u ng=4
 xspl0 OUTP QPL0 SL0 VSS sg13_lv_nmos w=5.25u l=0.13u ng=2
 xsnl0 OUTN QNL0 SL0 VSS sg13_lv_nmos w=5.25u l=0.13u ng=2
 
-* wire estimates
-cs1 S1 VSS 15f
-cs2 S2 VSS 15f
-cs3 S3 VSS 15f
-cs4 S4 VSS 15f
-cs5 S5 VSS 15f
-cs6 S6 VSS 15f
-cs7 S7 VSS 15f
-csl2 SL2 VSS 10f
-csl1 SL1 VSS 8f
-csl0 SL0 VSS 6f
-cop OUTP VSS 60f
-con OUTN VSS 60f
-csen SENSE VSS 80f
-cref SENSEREF VSS 20f
-
 .ends
 
 .subckt odec_msb_cell S SENSE T0 T0B T1 T1B T2 T2B T3 T3B CM CC VBN VBC VDD VSS
@@ -116,8 +100,5 @@ xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * equal devices, so the summing node sits at the same voltage in both modes
 xcm S CM n VSS sg13_lv_nmos w=128u l=0.25u ng=16
 xcc SENSE CC n VSS sg13_lv_nmos w=128u l=0.25u ng=16
-
-* wire estimate
-cn n VSS 20f
 
 .ends

@@ -1,0 +1,612 @@
+import os
+import klayout.db as db
+
+# sizes in um: (width, length, fingers)
+UNIT = (10.0, 0.3, 2)
+SWITCH_PAIR = {"m": (42.0, 0.13, 16), "l2": (21.0, 0.13, 8), "l1": (10.5, 0.13, 4), "l0": (5.25, 0.13, 2)}
+MAIN_CASCODE = (128.0, 0.25, 16)
+CAL_CASCODE = (128.0, 0.25, 16)
+REF_CASCODE = (128.0, 0.25, 16)
+BINARY_CASCODE = {"l2": (64.0, 0.25, 8), "l1": (32.0, 0.25, 4), "l0": (16.0, 0.25, 2)}
+SIGN_SWITCH = (2.0, 0.13, 1)
+TRIM_SWITCH = {2: (1.0, 0.13, 1), 1: (1.0, 0.13, 1), 0: (1.0, 0.13, 1)}
+TRIM_SOURCE = {2: (5.0, 0.3), 1: (2.5, 0.3), 0: (1.25, 0.3)}
+
+OUTPUT = "build/layout/odec_core.gds"
+
+# unit array: 11 by 10 slots, the outer ring dummies
+PITCH_X, PITCH_Y = 2.0, 5.8
+COLUMNS, ROWS = 11, 10
+TRACK_Y = [0.4 + 0.6 * t for t in range(8)]
+
+# quarter of the array, top row first; every cell has two units in it and is mirrored into the others
+QUARTER = [
+    ["1", "5", "2", "6"],
+    ["3", "7", "4", "R"],
+    ["R", "4", "7", "3"],
+    ["6", "2", "5", "1"],
+]
+CENTRE_COLUMN = ["l2", "l1", "l2", "l0", None, "l2", "l1", "l2"]
+LEFT_CELLS, RIGHT_CELLS = ["1", "2", "3", "4"], ["5", "6", "7", "R"]
+# sign unit of each cell: (array row, array column), top row 0
+SIGN_UNIT = {"1": (0, 0), "3": (1, 0), "4": (2, 1), "2": (3, 1), "5": (4, 6), "7": (5, 6), "6": (7, 5)}
+
+GRID = 0.005
+M1, M2, M3, M4 = "M1", "M2", "M3", "M4"
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+          M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0), "Via3": (49, 0), M4: (50, 0)}
+LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+METALS = [M1, M2, M3, M4]
+CUTS = {M1: "Via1", M2: "Via2", M3: "Via3"}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Mos:
+    """Geometry of the kit's nmos PCell: strips of Metal1 over source and drain, gates between."""
+
+    def __init__(self, width, length, fingers):
+        self.w, self.l, self.ng = width, length, fingers
+        self.finger = width / fingers
+        self.pitch = length + 0.38
+        self.width = snap(fingers * self.pitch + 0.3)
+
+    def params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": self.ng}
+
+    def strip(self, index):
+        return 0.15 + index * self.pitch
+
+    def gate(self, index):
+        return 0.34 + index * self.pitch + self.l / 2
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hline(self, layer, x0, x1, y, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL_LAYERS[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+    def via(self, lower, x, y, pad=0.4):
+        """One cut from lower to the metal above, with square pads on both."""
+        upper = METALS[METALS.index(lower) + 1]
+        self.centred(CUTS[lower], x, y, 0.19, 0.19)
+        self.centred(lower, x, y, pad, pad)
+        self.centred(upper, x, y, pad, pad)
+
+    def stack(self, lower, upper, x, y, pad=0.4):
+        for index in range(METALS.index(lower), METALS.index(upper)):
+            self.via(METALS[index], x, y, pad)
+
+    def via_array(self, lower, x0, y0, x1, y1):
+        """Cuts at 0.41 pitch filling a box that both metals cover."""
+        columns = max(1, int((x1 - x0 - 0.1 - 0.19) / 0.41) + 1)
+        rows = max(1, int((y1 - y0 - 0.1 - 0.19) / 0.41) + 1)
+        xs = (x0 + x1) / 2 - (columns - 1) * 0.41 / 2
+        ys = (y0 + y1) / 2 - (rows - 1) * 0.41 / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.centred(CUTS[lower], xs + column * 0.41, ys + row * 0.41, 0.19, 0.19)
+
+    def strip_vias(self, x, y0, y1):
+        """Via1 along a source or drain strip between y0 and y1; the strip is widened to hold them."""
+        self.box(M1, x - 0.105, y0, x + 0.105, y1)
+        count = max(1, int((y1 - y0 - 0.1 - 0.19) / 0.41) + 1)
+        start = (y0 + y1) / 2 - (count - 1) * 0.41 / 2
+        for index in range(count):
+            self.centred("Via1", x, start + index * 0.41, 0.19, 0.19)
+
+    def mos(self, device, x, y, name, mirror=False):
+        pcell = self.layout.create_cell("nmos", "SG13_dev", device.params())
+        trans = db.DTrans(db.DTrans.M90, snap(x + device.width), snap(y)) if mirror else db.DTrans(snap(x), snap(y))
+        instance = self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
+        instance.set_property(1, name)
+        return instance
+
+    def gate_line(self, device, x, y):
+        """Poly bar under all gates, a contact under each, and the Metal1 line over the contacts."""
+        first, last = x + device.gate(0), x + device.gate(device.ng - 1)
+        self.box("GatPoly", min(x + 0.34, first - 0.15), y - 0.41, max(x + device.gate(device.ng - 1) + device.l / 2, last + 0.15), y - 0.11)
+        for index in range(device.ng):
+            self.centred("Cont", x + device.gate(index), y - 0.26, 0.16, 0.16)
+        self.box(M1, first - 0.13, y - 0.40, last + 0.13, y - 0.18)
+        return (first + last) / 2
+
+    def ptap(self, x, y, width, height):
+        pcell = self.layout.create_cell("ptap1", "SG13_dev", {"w": f"{width:g}u", "l": f"{height:g}u"})
+        self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+# unit slot: the device, its gate contact and its sources on the supply tracks
+def draw_unit(canvas, dummy=False):
+    device = Mos(*UNIT)
+    canvas.mos(device, 0, 0, "unit")
+    centre = canvas.gate_line(device, 0, 0)
+    if dummy:
+        canvas.box(M1, device.strip(0) - 0.08, -0.40, centre - 0.43, -0.18)
+        canvas.box(M1, device.strip(0) - 0.08, -0.40, device.strip(0) + 0.08, 0.05)
+    else:
+        canvas.centred("Via1", centre, -0.29, 0.19, 0.19)
+    for index in (0, device.ng):
+        for track in (0, 7):
+            canvas.strip_vias(device.strip(index), TRACK_Y[track] - 0.145, TRACK_Y[track] + 0.145)
+    return device
+
+
+# seven-unit cell beside the array: main and cal cascodes, trim sources and switches
+RAIL = {"sign": 4.6, "trim0": 5.2, "trim1": 5.8, "trim2": 6.4, "VSS": 7.0, "VDD": 7.6, "n": 8.2}
+GROUP_ROW_B, GROUP_ROW_A = 4.0, 9.2
+GROUP_OUTER = 2.2
+GROUP_PTAP = (-1.64, -0.64)
+
+
+def draw_group(canvas):
+    points = {"labels": []}
+    main, cal = Mos(*MAIN_CASCODE), Mos(*CAL_CASCODE)
+    y_a = GROUP_ROW_A
+    cal_x = main.width + 1.0
+    width = cal_x + cal.width
+    points["width"] = width
+    rails = {name: [] for name in RAIL}
+
+    # cascodes
+    for device, x, name, role, gate in ((main, 0.0, "xcm", "S", "CM"), (cal, cal_x, "xcc", "SENSE", "CC")):
+        canvas.mos(device, x, y_a, name)
+        centre = canvas.gate_line(device, x, y_a)
+        points["labels"].append((M1, gate, centre, y_a - 0.29))
+        for index in range(device.ng + 1):
+            if index % 2:
+                canvas.strip_vias(x + device.strip(index), y_a + 0.4, y_a + 3.6)
+            else:
+                canvas.strip_vias(x + device.strip(index), y_a + 4.4, y_a + 7.6)
+        canvas.box(M2, x, y_a + 4.4, x + device.width, y_a + 7.6)
+    canvas.box(M2, 0, y_a + 0.4, width, y_a + 3.6)
+
+    # summing node down to its rail between the cascodes
+    jumper = main.width + 0.5
+    canvas.box(M2, jumper - 0.3, RAIL["n"] - 0.15, jumper + 0.3, y_a + 0.4)
+    rails["n"].append(jumper)
+
+    # switch node out to the lane, sense over the main cascode on Metal4
+    canvas.box(M2, -GROUP_OUTER, y_a + 5.5, 0, y_a + 6.5)
+    points["S"] = (-GROUP_OUTER, y_a + 6.0)
+    canvas.stack(M2, M4, cal_x + 0.6, y_a + 6.0)
+    canvas.box(M4, -GROUP_OUTER, y_a + 5.8, cal_x + 0.6, y_a + 6.2)
+    points["SENSE"] = (-GROUP_OUTER, y_a + 6.0)
+
+    # trim sources in mirrored halves about one centre
+    halves = [(2, "a"), (1, "a"), (0, "a"), (0, "b"), (1, "b"), (2, "b")]
+    centre_y = GROUP_ROW_B - TRIM_SOURCE[2][0] / 4
+    x = 0.3
+    vbn_low = 0.2
+    for weight, half in halves:
+        width_half, length = TRIM_SOURCE[weight]
+        device = Mos(width_half / 2, length, 1)
+        bottom = snap(centre_y - device.finger / 2)
+        canvas.mos(device, x, bottom, f"xt{weight}{half}")
+        gate = canvas.gate_line(device, x, bottom)
+        canvas.box(M1, gate - 0.13, vbn_low, gate + 0.13, bottom - 0.18)
+        supply, trim = (0, 1) if half == "a" else (1, 0)
+        top = bottom + device.finger
+        for index, net in ((supply, "VSS"), (trim, f"trim{weight}")):
+            strip = x + device.strip(index)
+            canvas.box(M1, strip - 0.08, top, strip + 0.08, RAIL[net])
+            canvas.strip_vias(strip, RAIL[net] - 0.145, RAIL[net] + 0.145)
+            rails[net].append(strip)
+        x += device.width + 0.6
+    points["trim_centre"] = ((0.3 + x - 0.6) / 2, centre_y)
+
+    # trim and sign switches; gates named as in odec_msb_cell
+    x += 0.4
+    legs = [(0, "trim0", "T0", "T0B"), (1, "trim1", "T1", "T1B"), (2, "trim2", "T2", "T2B"), (3, "sign", "T3B", "T3")]
+    for weight, node, gate_to_node, gate_to_supply in legs:
+        size = SIGN_SWITCH if weight == 3 else TRIM_SWITCH[weight]
+        for suffix, gate_name, drain in (("n", gate_to_node, "n"), ("v", gate_to_supply, "VDD")):
+            device = Mos(*size)
+            bottom = GROUP_ROW_B - device.finger
+            canvas.mos(device, x, bottom, f"xs{weight}{suffix}")
+            gate = canvas.gate_line(device, x, bottom)
+            canvas.box(M1, gate - 0.13, bottom - 0.8, gate + 0.13, bottom - 0.18)
+            points["labels"].append((M1, gate_name, gate, bottom - 0.6))
+            for index, net in ((0, node), (1, drain)):
+                strip = x + device.strip(index)
+                canvas.box(M1, strip - 0.08, GROUP_ROW_B, strip + 0.08, RAIL[net])
+                canvas.strip_vias(strip, RAIL[net] - 0.145, RAIL[net] + 0.145)
+                rails[net].append(strip)
+            x += device.width + 0.5
+        x += 0.1
+    assert x < width, "trim row wider than the cascodes"
+
+    # rails: summing node, sign and both supplies reach the edges
+    inner = width - 0.3
+    for net, xs in rails.items():
+        low, high = min(xs) - 0.2, max(xs) + 0.2
+        if net in ("n", "sign", "VSS"):
+            high = width
+        if net in ("VDD", "VSS"):
+            low = -GROUP_OUTER
+        canvas.box(M2, low, RAIL[net] - 0.15, high, RAIL[net] + 0.15)
+    points["VDD"] = (-GROUP_OUTER, RAIL["VDD"])
+    canvas.via(M1, (GROUP_PTAP[0] + GROUP_PTAP[1]) / 2, RAIL["VSS"])
+    canvas.box(M1, 0.3, vbn_low, width, vbn_low + 0.3)
+    for net, y, lower in (("n", RAIL["n"], M2), ("sign", RAIL["sign"], M2), ("VSS", RAIL["VSS"], M2), ("VBN", vbn_low + 0.15, M1)):
+        canvas.stack(lower, M4, inner, y)
+        canvas.box(M4, inner, y - 0.2, width, y + 0.2)
+        points[net] = (width, y)
+    points["height"] = y_a + 8.18
+    return points
+
+
+# binary cascodes and the reference cascode above the array centre, gates on VBC
+def draw_binary_group(canvas, x0, y0):
+    spots, labels = {}, []
+    y_a = y0 + 1.0
+    x = x0
+    devices = [("xrc", REF_CASCODE, "nr", "SENSEREF"), ("xl2c", BINARY_CASCODE["l2"], "nl2", "SL2"),
+               ("xl1c", BINARY_CASCODE["l1"], "nl1", "SL1"), ("xl0c", BINARY_CASCODE["l0"], "nl0", "SL0")]
+    gates = []
+    for name, size, source, drain in devices:
+        device = Mos(*size)
+        canvas.mos(device, x, y_a, name)
+        canvas.gate_line(device, x, y_a)
+        gates += [x + device.gate(0), x + device.gate(device.ng - 1)]
+        for index in range(device.ng + 1):
+            if index % 2:
+                canvas.strip_vias(x + device.strip(index), y_a + 0.4, y_a + 3.6)
+            else:
+                canvas.strip_vias(x + device.strip(index), y_a + 4.4, y_a + 7.6)
+        canvas.box(M2, x, y_a + 0.4, x + device.width, y_a + 3.6)
+        canvas.box(M2, x, y_a + 4.4, x + device.width, y_a + 7.6)
+        spots[source] = (x + device.width / 2, y_a + 2.0)
+        spots[drain] = (x, x + device.width, y_a + 6.0)
+        x += device.width + 0.5
+    canvas.box(M1, min(gates) - 0.13, y_a - 0.40, max(gates) + 0.13, y_a - 0.18)
+    labels.append((M1, "VBC", (min(gates) + max(gates)) / 2, y_a - 0.29))
+    xrc = spots["SENSEREF"]
+    labels.append((M2, "SENSEREF", (xrc[0] + xrc[1]) / 2, xrc[2]))
+    return spots, labels, y_a + 8.18
+
+
+# switch pair: halves of the OUTP switch on either side of the OUTN switch
+PAIR_OUTP, PAIR_OUTN = (4.0, 8.0), (9.0, 13.0)
+
+
+def draw_pair(canvas, size):
+    width, length, fingers = size
+    half, full = Mos(width / 2, length, fingers // 2), Mos(width, length, fingers)
+    finger = full.finger
+    source = (0.2, snap(finger * 0.42))
+    drain = (snap(finger * 0.58), finger - 0.2)
+    parts = [("xsp_a", half, False), ("xsn", full, False), ("xsp_b", half, True)]
+    x = 0.0
+    centres = {}
+    for name, device, mirror in parts:
+        canvas.mos(device, x, 0, name, mirror)
+        centre = canvas.gate_line(device, x, 0)
+        for index in range(device.ng + 1):
+            order = device.ng - index if mirror else index
+            strip = x + device.strip(index)
+            canvas.strip_vias(strip, *(source if order % 2 == 0 else drain))
+        canvas.box(M2, x, drain[0], x + device.width, drain[1])
+        bus = PAIR_OUTN if name == "xsn" else PAIR_OUTP
+        stubs = max(1, round(device.width / 4))
+        for stub in range(stubs):
+            stub_x = x + device.width * (stub + 0.5) / stubs
+            canvas.box(M3, stub_x - 0.3, drain[0], stub_x + 0.3, bus[1] - 0.2)
+            canvas.via_array(M2, stub_x - 0.3, drain[0], stub_x + 0.3, drain[1])
+            canvas.via_array(M3, stub_x - 0.3, bus[0] + 0.2, stub_x + 0.3, bus[1] - 0.2)
+        rail = -1.45 if name == "xsn" else -0.85
+        canvas.box(M1, centre - 0.15, rail - 0.2, centre + 0.15, -0.18)
+        canvas.centred("Via1", centre, rail, 0.19, 0.19)
+        centres.setdefault(name[:4], []).append(centre)
+        x += device.width + 0.6
+    total = x - 0.6
+    canvas.box(M2, 0, source[0], total, source[1])
+    outp, outn = centres["xsp_"], centres["xsn"]
+    canvas.box(M2, min(outp) - 0.15, -1.0, max(outp) + 0.15, -0.7)
+    canvas.box(M2, outn[0] - 0.6, -1.6, outn[0] + 0.6, -1.3)
+    return {"width": total, "source": (source[0] + source[1]) / 2,
+            "QP": (M2, outp[0], -0.85), "QN": (M2, outn[0], -1.45)}
+
+
+def unit_members():
+    """{(array row, array column): (cell key, instance name, net)}, top row 0."""
+    keys = {}
+    for row in range(4):
+        for column in range(4):
+            for place in ((row, column), (row, 8 - column), (7 - row, column), (7 - row, 8 - column)):
+                keys[place] = QUARTER[row][column]
+    for row, key in enumerate(CENTRE_COLUMN):
+        keys[(row, 4)] = key
+    members, counts = {}, {}
+    for place in sorted(keys):
+        key = keys[place]
+        if key is None:
+            members[place] = (None, "dummy", "VSS")
+            continue
+        if key in SIGN_UNIT and SIGN_UNIT[key] == place:
+            members[place] = (key, f"xm{key}.xu8", f"sign{key}")
+            continue
+        counts[key] = counts.get(key, 0) + 1
+        if key.isdigit():
+            members[place] = (key, f"xm{key}.xu{counts[key]}", f"n{key}")
+        elif key == "R":
+            members[place] = (key, f"xru{counts[key]}", "nr")
+        else:
+            members[place] = (key, f"x{key}u{counts[key]}", f"n{key}")
+    return members
+
+
+def build():
+    if db.Library.library_by_name("SG13_dev") is None:
+        raise RuntimeError("the kit's SG13_dev PCell library is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("odec_core")
+    canvas = Canvas(layout, top)
+    labels = []
+
+    # array geometry
+    right_edge = (COLUMNS - 1) * PITCH_X + Mos(*UNIT).width
+    mirror_x = lambda x: right_edge - x
+    centre_x = right_edge / 2
+    array_top = ROWS * PITCH_Y
+    left_nets = ["n1", "n2", "n3", "n4", "sign1", "sign2", "sign3", "sign4"]
+    right_nets = ["n5", "n6", "n7", "nr", "sign5", "sign6", "sign7"]
+    trunk_x = {net: -3.6 - 0.8 * index for index, net in enumerate(left_nets)}
+    trunk_x |= {net: mirror_x(-3.6 - 0.8 * index) for index, net in enumerate(right_nets)}
+    vss_trunk = [(-2.0, -0.6), (mirror_x(-0.6), mirror_x(-2.0))]
+    vbn_trunk = [-2.8, mirror_x(-2.8)]
+    channel_ptap = [(-1.8, -0.8), (mirror_x(-0.8), mirror_x(-1.8))]
+    trunk_span = {net: [] for net in trunk_x}
+    vbn_span = [j * PITCH_Y - 0.29 for j in range(ROWS)]
+
+    # groups beside the array: cells 1 to 4 on the left, 5 to 7 mirrored on the right
+    group_cell = layout.create_cell("odec_core_msb")
+    group = draw_group(Canvas(layout, group_cell))
+    group_pitch = 18.4
+    binary_y = array_top + 3.6
+    column_top = binary_y + 1.0 + 8.18
+    group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
+               for k in range(1, 8)}
+    left_origin = -10.4 - group["width"]
+    column_bottom = min(group_y.values())
+    lane = {"left": {}, "right": {}}
+    for index, net in enumerate(["S1", "S2", "S3", "S4", "SENSE", "VDD"]):
+        lane["left"][net] = left_origin - GROUP_OUTER - 0.6 - 0.8 * index
+    for index, net in enumerate(["S5", "S6", "S7", "SENSE", "VDD"]):
+        lane["right"][net] = mirror_x(left_origin - GROUP_OUTER - 0.6 - 0.8 * index)
+    riser_span = {(side, net): [] for side in lane for net in lane[side]}
+
+    for k in range(1, 8):
+        side = "left" if k <= 4 else "right"
+        y0 = group_y[k]
+        if side == "left":
+            trans = db.DTrans(snap(left_origin), snap(y0))
+        else:
+            trans = db.DTrans(db.DTrans.M90, snap(mirror_x(left_origin)), snap(y0))
+        instance = top.insert(db.DCellInstArray(group_cell.cell_index(), trans))
+        instance.set_property(1, f"xm{k}")
+        place = lambda point: trans * db.DPoint(*point)
+        for layer, name, x, y in group["labels"]:
+            text = {"CM": f"CM{k}", "CC": f"CC{k}"}.get(name, f"T{k}_{name[1:]}")
+            point = place((x, y))
+            labels.append((layer, text, point.x, point.y))
+        for net, target in (("n", trunk_x[f"n{k}"]), ("sign", trunk_x[f"sign{k}"]), ("VSS", (vss_trunk[0][0] + vss_trunk[0][1]) / 2 if side == "left" else (vss_trunk[1][0] + vss_trunk[1][1]) / 2), ("VBN", vbn_trunk[0 if side == "left" else 1])):
+            point = place(group[net])
+            canvas.box(M4, point.x, point.y - 0.2, target, point.y + 0.2)
+            on_strap = net == "VSS" and 0.4 < point.y % PITCH_Y < 4.6 and 0 < point.y < array_top
+            if not on_strap:
+                canvas.via(M3, target, point.y)
+            if net in ("n", "sign"):
+                trunk_span[f"{net}{k}"].append(point.y)
+            if net == "VBN":
+                vbn_span.append(point.y)
+        for net, layer in (("S", M2), ("SENSE", M4), ("VDD", M2)):
+            point = place(group[net])
+            riser = lane[side][f"S{k}" if net == "S" else net]
+            canvas.box(layer, point.x, point.y - (0.5 if net == "S" else 0.2), riser, point.y + (0.5 if net == "S" else 0.2))
+            canvas.via(M3 if layer == M4 else M2, riser, point.y)
+            riser_span[(side, f"S{k}" if net == "S" else net)].append(point.y)
+
+    # outer and channel substrate ties
+    ptap_top = column_top + 0.2
+    canvas.ptap(left_origin + GROUP_PTAP[0], column_bottom, 1.0, ptap_top - column_bottom)
+    canvas.ptap(mirror_x(left_origin + GROUP_PTAP[1]), column_bottom, 1.0, ptap_top - column_bottom)
+    for x0, x1 in channel_ptap:
+        canvas.ptap(x0, column_bottom, 1.0, ptap_top - column_bottom)
+
+    # unit array
+    unit_cell = layout.create_cell("odec_core_unit")
+    unit = draw_unit(Canvas(layout, unit_cell))
+    dummy_cell = layout.create_cell("odec_core_dummy")
+    draw_unit(Canvas(layout, dummy_cell), dummy=True)
+    members = unit_members()
+    centre_lines = {"nl2": 9.85, "nl1": 10.45, "nl0": 11.25}
+    centre_span = {net: [] for net in centre_lines}
+    for j in range(ROWS):
+        y = j * PITCH_Y
+        row = 8 - j
+        canvas.box(M2, vbn_trunk[0], y - 0.44, vbn_trunk[1], y - 0.14)
+        for target in vbn_trunk:
+            canvas.via(M2, target, y - 0.29)
+        for track in (0, 7):
+            ty = y + TRACK_Y[track]
+            canvas.box(M2, -1.8, ty - 0.15, mirror_x(-1.8), ty + 0.15)
+            for x_tie, x_trunk in ((-1.1, -1.6), (mirror_x(-1.1), mirror_x(-1.6))):
+                canvas.centred("Via1", x_tie, ty, 0.19, 0.19)
+                canvas.centred("Via2", x_trunk, ty, 0.19, 0.19)
+        canvas.box(M4, vss_trunk[0][0], y + 0.6, vss_trunk[1][1], y + 4.4)
+        for x0, x1 in vss_trunk:
+            canvas.via_array(M3, x0, y + 0.6, x1, y + 4.4)
+
+        tracks = {}
+        for i in range(COLUMNS):
+            x = i * PITCH_X
+            column = i - 1
+            interior = 1 <= j <= 8 and 1 <= i <= 9
+            key, name, net = members[(row, column)] if interior else (None, "dummy", "VSS")
+            slot = dummy_cell if net == "VSS" else unit_cell
+            instance = top.insert(db.DCellInstArray(slot.cell_index(), db.DTrans(snap(x), snap(y))))
+            instance.set_property(1, name)
+            drain_x = x + unit.strip(1)
+            if net == "VSS":
+                for track in (0, 7):
+                    canvas.strip_vias(drain_x, y + TRACK_Y[track] - 0.145, y + TRACK_Y[track] + 0.145)
+                continue
+            tracks.setdefault(net, []).append(drain_x)
+        order = {}
+        for net in tracks:
+            if net in centre_lines:
+                order[net] = 6
+            elif net.startswith("sign"):
+                order[net] = 5
+        for net in sorted(n for n in tracks if n not in order):
+            pool = [1, 2] if net in left_nets else [3, 4]
+            order[net] = next(t for t in pool if t not in order.values())
+        for net, xs in tracks.items():
+            ty = y + TRACK_Y[order[net]]
+            for drain_x in xs:
+                canvas.strip_vias(drain_x, ty - 0.145, ty + 0.145)
+            target = centre_lines[net] if net in centre_lines else trunk_x[net]
+            canvas.box(M2, min(xs + [target]) - 0.15, ty - 0.15, max(xs + [target]) + 0.15, ty + 0.15)
+            canvas.via(M2, target, ty)
+            (centre_span if net in centre_lines else trunk_span)[net].append(ty)
+
+    # supply straps over the columns
+    for i in range(COLUMNS):
+        if i == COLUMNS // 2:
+            continue
+        x = i * PITCH_X
+        canvas.box(M3, x + 0.4, 0.0, x + 1.26, array_top - 0.8)
+        for j in range(ROWS):
+            y = j * PITCH_Y
+            for track in (0, 7):
+                canvas.centred("Via2", x + 0.6, y + TRACK_Y[track], 0.19, 0.19)
+                canvas.centred(M2, x + 0.6, y + TRACK_Y[track], 0.4, 0.4)
+            canvas.via_array(M3, x + 0.4, y + 0.6, x + 1.26, y + 4.4)
+
+    # binary group and the band that feeds it
+    spots, binary_labels, binary_top = draw_binary_group(canvas, 0.03, binary_y)
+    labels += binary_labels
+    # the reference line crosses the right channel, so it takes the gap between group 5's connectors
+    band = {"nl2": array_top + 0.5, "nr": array_top + 1.2, "nl1": array_top + 1.9, "nl0": array_top + 2.6}
+    for net, line_x in centre_lines.items():
+        canvas.box(M3, line_x - 0.15, min(centre_span[net]) - 0.2, line_x + 0.15, band[net])
+        canvas.via(M3, line_x, band[net])
+    trunk_span["nr"].append(band["nr"])
+    canvas.via(M3, trunk_x["nr"], band["nr"])
+    for net in band:
+        source = centre_lines.get(net, trunk_x["nr"])
+        up_x, up_y = spots[net]
+        canvas.box(M4, source, band[net] - 0.2, up_x, band[net] + 0.2)
+        canvas.via(M3, up_x, band[net])
+        canvas.box(M3, up_x - 0.2, band[net], up_x + 0.2, up_y)
+        canvas.via(M2, up_x, up_y)
+
+    # trunks in the channels
+    for net, x in trunk_x.items():
+        canvas.box(M3, x - 0.2, min(trunk_span[net]) - 0.2, x + 0.2, max(trunk_span[net]) + 0.2)
+    for x in vbn_trunk:
+        canvas.box(M3, x - 0.2, min(vbn_span) - 0.2, x + 0.2, max(vbn_span) + 0.2)
+    labels.append((M3, "VBN", vbn_trunk[0], PITCH_Y * 4))
+
+    # jog channel between the groups and the switch row
+    jog_y = column_top + 1.2
+    jog_tracks = [["S1", "S5"], ["S2", "S6"], ["S3", "S7"], ["S4"], ["SL2"], ["SL1"], ["SL0"], ["SENSE"], ["VDD"]]
+    track_y = {net: jog_y + 0.8 * index for index, nets in enumerate(jog_tracks) for net in nets}
+    switch_ptap = track_y["VDD"] + 0.8
+    switch_y = switch_ptap + 3.4
+    obstacles = []
+    for (side, net), ys in riser_span.items():
+        x = lane[side][net]
+        canvas.box(M3, x - 0.2, min(ys) - 0.2, x + 0.2, track_y[net] + 0.2)
+        canvas.via(M3, x, track_y[net])
+        obstacles.append((x - 0.2, x + 0.2, track_y[net] + 0.2))
+    for x0, x1 in vss_trunk:
+        canvas.box(M3, x0, column_bottom, x1, switch_ptap + 0.5)
+        obstacles.append((x0, x1, switch_ptap + 0.5))
+    labels.append((M3, "VSS", vss_trunk[0][0] + 0.7, column_bottom + 1.0))
+    binary_risers = {}
+    for net in ("SL2", "SL1", "SL0"):
+        x0, x1, y = spots[net]
+        x = (x0 + x1) / 2
+        canvas.via(M2, x, y)
+        canvas.box(M3, x - 0.3, y, x + 0.3, track_y[net] + 0.2)
+        canvas.via(M3, x, track_y[net])
+        obstacles.append((x - 0.3, x + 0.3, track_y[net] + 0.2))
+        binary_risers[net] = x
+
+    # switch row
+    pair_cells, pairs = {}, []
+    names = [(f"{k}", "m") for k in range(1, 5)] + [("L2", "l2"), ("L1", "l1"), ("L0", "l0")] + [(f"{k}", "m") for k in range(5, 8)]
+    for _, kind in names:
+        if kind not in pair_cells:
+            cell = layout.create_cell(f"odec_core_pair_{kind}")
+            pair_cells[kind] = (cell, draw_pair(Canvas(layout, cell), SWITCH_PAIR[kind]))
+    total = sum(pair_cells[kind][1]["width"] for _, kind in names) + 1.5 * (len(names) - 1)
+    x = centre_x - total / 2
+    row_left = x
+    spans = {}
+    for suffix, kind in names:
+        cell, info = pair_cells[kind]
+        instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(switch_y))))
+        instance.set_property(1, f"pair{suffix}")
+        for port in ("QP", "QN"):
+            layer, px, py = info[port]
+            labels.append((layer, f"{port}{suffix}", x + px, switch_y + py))
+        net = f"S{suffix}"
+        low = track_y[net]
+        candidates = sorted((x + 0.5 + 0.2 * step for step in range(int((info["width"] - 1.0) / 0.2) + 1)),
+                            key=lambda c: abs(c - (x + info["width"] / 2)))
+        up_x = next(c for c in candidates if all(c + 0.3 + 0.3 < o0 or c - 0.3 - 0.3 > o1 or top_y < low - 0.3 for o0, o1, top_y in obstacles))
+        source_y = switch_y + info["source"]
+        canvas.box(M3, up_x - 0.3, low - 0.2, up_x + 0.3, source_y + 0.2)
+        canvas.via(M3, up_x, low)
+        canvas.via(M2, up_x, source_y)
+        start = lane["left"].get(net, lane["right"].get(net, binary_risers.get(net)))
+        spans.setdefault(low, []).append((min(start, up_x), max(start, up_x)))
+        canvas.box(M4, start, low - 0.2, up_x, low + 0.2)
+        x += info["width"] + 1.5
+    row_right = x - 1.5
+    for low, pieces in spans.items():
+        pieces.sort()
+        assert all(a[1] + 0.6 < b[0] for a, b in zip(pieces, pieces[1:])), f"jog track at {low} overlaps"
+    for net in ("SENSE", "VDD"):
+        canvas.box(M4, lane["left"][net], track_y[net] - 0.2, lane["right"][net], track_y[net] + 0.2)
+        labels.append((M4, net, centre_x, track_y[net]))
+    canvas.ptap(row_left, switch_ptap - 0.5, row_right - row_left, 1.0)
+    for x0, x1 in vss_trunk:
+        canvas.stack(M1, M3, (x0 + x1) / 2, switch_ptap)
+    for net, (y0, y1) in (("OUTP", PAIR_OUTP), ("OUTN", PAIR_OUTN)):
+        canvas.box(M4, row_left, switch_y + y0, row_right, switch_y + y1)
+        labels.append((M4, net, centre_x, switch_y + (y0 + y1) / 2))
+
+    for layer, text, x, y in labels:
+        canvas.label(layer, text, x, y)
+    return layout, top
+
+
+if __name__ == "__main__":
+    layout, top = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"odec_core: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2, written to {OUTPUT}")
