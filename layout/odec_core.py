@@ -18,6 +18,7 @@ OUTPUT = "build/layout/odec_core.gds"
 PITCH_X, PITCH_Y = 2.0, 5.8
 COLUMNS, ROWS = 11, 10
 TRACK_Y = [0.4 + 0.6 * t for t in range(8)]
+TRUNK_PITCH = 1.0
 
 # quarter of the array, top row first; every cell has two units in it and is mirrored into the others
 QUARTER = [
@@ -152,6 +153,8 @@ def draw_unit(canvas, dummy=False):
 # seven-unit cell beside the array: main and cal cascodes, trim sources and switches
 RAIL = {"sign": 4.6, "trim0": 5.2, "trim1": 5.8, "trim2": 6.4, "VSS": 7.0, "VDD": 7.6, "n": 8.2}
 GROUP_ROW_B, GROUP_ROW_A = 4.0, 9.2
+# cascode straps above the row's bottom: source (summing node) low, drain high, kept apart for less coupling
+SOURCE_STRAP, DRAIN_STRAP = (0.4, 1.8), (6.2, 7.6)
 GROUP_OUTER = 2.2
 GROUP_PTAP = (-1.64, -0.64)
 
@@ -172,23 +175,24 @@ def draw_group(canvas):
         points["labels"].append((M1, gate, centre, y_a - 0.29))
         for index in range(device.ng + 1):
             if index % 2:
-                canvas.strip_vias(x + device.strip(index), y_a + 0.4, y_a + 3.6)
+                canvas.strip_vias(x + device.strip(index), y_a + SOURCE_STRAP[0], y_a + SOURCE_STRAP[1])
             else:
-                canvas.strip_vias(x + device.strip(index), y_a + 4.4, y_a + 7.6)
-        canvas.box(M2, x, y_a + 4.4, x + device.width, y_a + 7.6)
-    canvas.box(M2, 0, y_a + 0.4, width, y_a + 3.6)
+                canvas.strip_vias(x + device.strip(index), y_a + DRAIN_STRAP[0], y_a + DRAIN_STRAP[1])
+        canvas.box(M2, x, y_a + DRAIN_STRAP[0], x + device.width, y_a + DRAIN_STRAP[1])
+    canvas.box(M2, 0, y_a + SOURCE_STRAP[0], width, y_a + SOURCE_STRAP[1])
 
     # summing node down to its rail between the cascodes
     jumper = main.width + 0.5
-    canvas.box(M2, jumper - 0.3, RAIL["n"] - 0.15, jumper + 0.3, y_a + 0.4)
+    canvas.box(M2, jumper - 0.3, RAIL["n"] - 0.15, jumper + 0.3, y_a + SOURCE_STRAP[0])
     rails["n"].append(jumper)
 
     # switch node out to the lane, sense over the main cascode on Metal4
-    canvas.box(M2, -GROUP_OUTER, y_a + 5.5, 0, y_a + 6.5)
-    points["S"] = (-GROUP_OUTER, y_a + 6.0)
-    canvas.stack(M2, M4, cal_x + 0.6, y_a + 6.0)
-    canvas.box(M4, -GROUP_OUTER, y_a + 5.8, cal_x + 0.6, y_a + 6.2)
-    points["SENSE"] = (-GROUP_OUTER, y_a + 6.0)
+    middle = y_a + (DRAIN_STRAP[0] + DRAIN_STRAP[1]) / 2
+    canvas.box(M2, -GROUP_OUTER, middle - 0.5, 0, middle + 0.5)
+    points["S"] = (-GROUP_OUTER, middle)
+    canvas.stack(M2, M4, cal_x + 0.6, middle)
+    canvas.box(M4, -GROUP_OUTER, middle - 0.2, cal_x + 0.6, middle + 0.2)
+    points["SENSE"] = (-GROUP_OUTER, middle)
 
     # trim sources in mirrored halves about one centre
     halves = [(2, "a"), (1, "a"), (0, "a"), (0, "b"), (1, "b"), (2, "b")]
@@ -268,13 +272,13 @@ def draw_binary_group(canvas, x0, y0):
         gates += [x + device.gate(0), x + device.gate(device.ng - 1)]
         for index in range(device.ng + 1):
             if index % 2:
-                canvas.strip_vias(x + device.strip(index), y_a + 0.4, y_a + 3.6)
+                canvas.strip_vias(x + device.strip(index), y_a + SOURCE_STRAP[0], y_a + SOURCE_STRAP[1])
             else:
-                canvas.strip_vias(x + device.strip(index), y_a + 4.4, y_a + 7.6)
-        canvas.box(M2, x, y_a + 0.4, x + device.width, y_a + 3.6)
-        canvas.box(M2, x, y_a + 4.4, x + device.width, y_a + 7.6)
-        spots[source] = (x + device.width / 2, y_a + 2.0)
-        spots[drain] = (x, x + device.width, y_a + 6.0)
+                canvas.strip_vias(x + device.strip(index), y_a + DRAIN_STRAP[0], y_a + DRAIN_STRAP[1])
+        canvas.box(M2, x, y_a + SOURCE_STRAP[0], x + device.width, y_a + SOURCE_STRAP[1])
+        canvas.box(M2, x, y_a + DRAIN_STRAP[0], x + device.width, y_a + DRAIN_STRAP[1])
+        spots[source] = (x + device.width / 2, y_a + sum(SOURCE_STRAP) / 2)
+        spots[drain] = (x, x + device.width, y_a + sum(DRAIN_STRAP) / 2)
         x += device.width + 0.5
     canvas.box(M1, min(gates) - 0.13, y_a - 0.40, max(gates) + 0.13, y_a - 0.18)
     labels.append((M1, "VBC", (min(gates) + max(gates)) / 2, y_a - 0.29))
@@ -284,7 +288,7 @@ def draw_binary_group(canvas, x0, y0):
 
 
 # switch pair: halves of the OUTP switch on either side of the OUTN switch
-PAIR_OUTP, PAIR_OUTN = (4.0, 8.0), (9.0, 13.0)
+PAIR_OUTP, PAIR_OUTN = (4.0, 8.0), (10.5, 14.5)
 
 
 def draw_pair(canvas, size):
@@ -370,8 +374,8 @@ def build():
     array_top = ROWS * PITCH_Y
     left_nets = ["n1", "n2", "n3", "n4", "sign1", "sign2", "sign3", "sign4"]
     right_nets = ["n5", "n6", "n7", "nr", "sign5", "sign6", "sign7"]
-    trunk_x = {net: -3.6 - 0.8 * index for index, net in enumerate(left_nets)}
-    trunk_x |= {net: mirror_x(-3.6 - 0.8 * index) for index, net in enumerate(right_nets)}
+    trunk_x = {net: -3.6 - TRUNK_PITCH * index for index, net in enumerate(left_nets)}
+    trunk_x |= {net: mirror_x(-3.6 - TRUNK_PITCH * index) for index, net in enumerate(right_nets)}
     vss_trunk = [(-2.0, -0.6), (mirror_x(-0.6), mirror_x(-2.0))]
     vbn_trunk = [-2.8, mirror_x(-2.8)]
     channel_ptap = [(-1.8, -0.8), (mirror_x(-0.8), mirror_x(-1.8))]
@@ -386,7 +390,7 @@ def build():
     column_top = binary_y + 1.0 + 8.18
     group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
                for k in range(1, 8)}
-    left_origin = -10.4 - group["width"]
+    left_origin = -3.6 - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
     column_bottom = min(group_y.values())
     lane = {"left": {}, "right": {}}
     for index, net in enumerate(["S1", "S2", "S3", "S4", "SENSE", "VDD"]):
@@ -472,21 +476,22 @@ def build():
                     canvas.strip_vias(drain_x, y + TRACK_Y[track] - 0.145, y + TRACK_Y[track] + 0.145)
                 continue
             tracks.setdefault(net, []).append(drain_x)
+        # long summing-node tracks are kept apart by the short sign and centre tracks
         order = {}
         for net in tracks:
             if net in centre_lines:
-                order[net] = 6
-            elif net.startswith("sign"):
                 order[net] = 5
+            elif net.startswith("sign"):
+                order[net] = 2
         for net in sorted(n for n in tracks if n not in order):
-            pool = [1, 2] if net in left_nets else [3, 4]
+            pool = [1, 3] if net in left_nets else [4, 6]
             order[net] = next(t for t in pool if t not in order.values())
         for net, xs in tracks.items():
             ty = y + TRACK_Y[order[net]]
             for drain_x in xs:
                 canvas.strip_vias(drain_x, ty - 0.145, ty + 0.145)
             target = centre_lines[net] if net in centre_lines else trunk_x[net]
-            canvas.box(M2, min(xs + [target]) - 0.15, ty - 0.15, max(xs + [target]) + 0.15, ty + 0.15)
+            canvas.box(M2, min(xs + [target]) - 0.15, ty - 0.12, max(xs + [target]) + 0.15, ty + 0.12)
             canvas.via(M2, target, ty)
             (centre_span if net in centre_lines else trunk_span)[net].append(ty)
 
@@ -523,7 +528,7 @@ def build():
 
     # trunks in the channels
     for net, x in trunk_x.items():
-        canvas.box(M3, x - 0.2, min(trunk_span[net]) - 0.2, x + 0.2, max(trunk_span[net]) + 0.2)
+        canvas.box(M3, x - 0.15, min(trunk_span[net]) - 0.2, x + 0.15, max(trunk_span[net]) + 0.2)
     for x in vbn_trunk:
         canvas.box(M3, x - 0.2, min(vbn_span) - 0.2, x + 0.2, max(vbn_span) + 0.2)
     labels.append((M3, "VBN", vbn_trunk[0], PITCH_Y * 4))
