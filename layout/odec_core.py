@@ -467,6 +467,8 @@ def build():
             column = i - 1
             interior = 1 <= j <= 8 and 1 <= i <= 9
             key, name, net = members[(row, column)] if interior else (None, "dummy", "VSS")
+            if name == "dummy":
+                name = f"dummy.{i}.{j}"
             slot = dummy_cell if net == "VSS" else unit_cell
             instance = top.insert(db.DCellInstArray(slot.cell_index(), db.DTrans(snap(x), snap(y))))
             instance.set_property(1, name)

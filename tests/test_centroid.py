@@ -1,0 +1,79 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+import centroid
+
+GDS = Path(__file__).resolve().parent.parent / "build" / "layout" / "odec_core.gds"
+
+
+def device(layout, name, width, height):
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, width, height))
+    return cell
+
+
+def place(parent, child, x, y, name):
+    instance = parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+    instance.set_property(1, name)
+
+
+def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0):
+    """A 3 by 2 array of two cells and a dummy ring, one switch pair and one trim group."""
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    unit = device(layout, "unit", 1.0, 2.0)
+    units = units or {(0, 0): "xm1.xu1", (2, 1): "xm1.xu2", (2, 0): "xm2.xu1", (0, 1): "xm2.xu2", (1, 0): "xl0u1"}
+    for column in range(-1, 4):
+        for row in range(-1, 3):
+            name = units.get((column, row), f"dummy.{column}.{row}")
+            place(top, unit, 2.0 * column, 3.0 * row, name)
+    pair = layout.create_cell("pair")
+    half, full = device(layout, "half", 2.0, 1.0), device(layout, "full", 4.0, 1.0)
+    place(pair, half, 0.0, 0.0, "xsp_a")
+    place(pair, full, 2.5, 0.0, "xsn")
+    place(pair, half, 7.0 + pair_shift, 0.0, "xsp_b")
+    place(top, pair, 0.0, 20.0, "pair1")
+    group = layout.create_cell("group")
+    for weight, height in ((2, 2.0), (1, 1.0), (0, 0.5)):
+        trim = device(layout, f"trim{weight}", 1.0, height)
+        place(group, trim, 2.0 - 1.0 * weight, -height / 2, f"xt{weight}a")
+        place(group, trim, 4.0 + 1.0 * weight + (trim_shift if weight == 1 else 0.0), -height / 2, f"xt{weight}b")
+    place(top, group, -20.0, 0.0, "xm1")
+    path = tmp_path / "small.gds"
+    layout.write(str(path))
+    return centroid.placements(str(path))
+
+
+def test_small_core_is_centred(tmp_path):
+    assert centroid.check(small_core(tmp_path)) == []
+
+
+def test_exchanged_units_are_caught(tmp_path):
+    units = {(0, 0): "xm2.xu1", (2, 1): "xm1.xu2", (2, 0): "xm1.xu1", (0, 1): "xm2.xu2", (1, 0): "xl0u1"}
+    failures = centroid.check(small_core(tmp_path, units))
+    assert any("units of xm1" in line for line in failures)
+    assert any("units of xm2" in line for line in failures)
+
+
+def test_single_unit_off_the_centre_column_is_caught(tmp_path):
+    units = {(0, 0): "xm1.xu1", (2, 1): "xm1.xu2", (2, 0): "xm2.xu1", (0, 1): "xm2.xu2", (0, 2): "xl0u1"}
+    failures = centroid.check(small_core(tmp_path, units))
+    assert failures == ["units of xl0u: centroid -2.000, +4.500 um from the array centre"]
+
+
+def test_moved_pair_half_is_caught(tmp_path):
+    failures = centroid.check(small_core(tmp_path, pair_shift=0.4))
+    assert failures == ["switch pair pair1: OUTP half +0.200, +0.000 um from the OUTN half"]
+
+
+def test_moved_trim_half_is_caught(tmp_path):
+    failures = centroid.check(small_core(tmp_path, trim_shift=0.2))
+    assert any(line.startswith("trim source xm1/xt1: 2 halves, centroid +0.067") for line in failures)
+
+
+def test_drawn_core_is_centred():
+    if not GDS.exists():
+        pytest.fail(f"{GDS} is not built: make layout")
+    assert centroid.check(centroid.placements(str(GDS))) == []
