@@ -30,6 +30,10 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/odec_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/odec_core.py
 
+# centroids of the matched groups in the drawn core
+centroid: $(LAYOUT)
+	$(PYTHON) layout/centroid.py
+
 check: $(COSIM) $(STIMULI) $(LAYOUT)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -48,4 +52,4 @@ decoder:
 clean:
 	rm -rf build
 
-.PHONY: all check layout launch decoder clean
+.PHONY: all check layout centroid launch decoder clean
