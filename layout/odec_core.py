@@ -151,57 +151,39 @@ def draw_unit(canvas, dummy=False):
 
 
 # seven-unit cell beside the array: main and cal cascodes, trim sources and switches
-RAIL = {"sign": 4.6, "trim0": 5.2, "trim1": 5.8, "trim2": 6.4, "VSS": 7.0, "VDD": 7.6, "n": 8.2}
-GROUP_ROW_B, GROUP_ROW_A = 4.0, 9.2
-# cascode straps above the row's bottom: source (summing node) low, drain high, kept apart for less coupling
-SOURCE_STRAP, DRAIN_STRAP = (0.4, 1.8), (6.2, 7.6)
+RAIL_ORDER = ["sign", "trim0", "trim1", "trim2", "VSS", "VDD", "n"]
 GROUP_OUTER = 2.2
 GROUP_PTAP = (-1.64, -0.64)
 
 
+def straps(finger):
+    """Source strap (summing node) low on a cascode, drain strap high, kept apart for less coupling."""
+    return (0.4, min(1.8, finger / 2 - 0.4)), (max(finger - 1.8, finger / 2 + 0.4), finger - 0.4)
+
+
 def draw_group(canvas):
     points = {"labels": []}
+    vbn_low = 0.2
+
+    # row sizes first, so that the rails and cascodes follow the tallest device
+    halves = [(2, "a"), (1, "a"), (0, "a"), (0, "b"), (1, "b"), (2, "b")]
+    trims = [(weight, half, Mos(TRIM_SOURCE[weight][0] / 2, TRIM_SOURCE[weight][1], 1)) for weight, half in halves]
+    legs = [(0, "trim0", "T0", "T0B"), (1, "trim1", "T1", "T1B"), (2, "trim2", "T2", "T2B"), (3, "sign", "T3B", "T3")]
+    switches = [(weight, suffix, gate_name, node, drain, Mos(*(SIGN_SWITCH if weight == 3 else TRIM_SWITCH[weight])))
+                for weight, node, gate_to_node, gate_to_supply in legs
+                for suffix, gate_name, drain in (("n", gate_to_node, "n"), ("v", gate_to_supply, "VDD"))]
+    tallest_trim = max(device.finger for _, _, device in trims)
+    row_b = snap(vbn_low + 1.3 + max(tallest_trim, *(device.finger for *_, device in switches)))
+    rail = {name: row_b + 0.6 * (index + 1) for index, name in enumerate(RAIL_ORDER)}
+    y_a = rail["n"] + 1.0
     main, cal = Mos(*MAIN_CASCODE), Mos(*CAL_CASCODE)
-    y_a = GROUP_ROW_A
     cal_x = main.width + 1.0
-    width = cal_x + cal.width
-    points["width"] = width
-    rails = {name: [] for name in RAIL}
-
-    # cascodes
-    for device, x, name, role, gate in ((main, 0.0, "xcm", "S", "CM"), (cal, cal_x, "xcc", "SENSE", "CC")):
-        canvas.mos(device, x, y_a, name)
-        centre = canvas.gate_line(device, x, y_a)
-        points["labels"].append((M1, gate, centre, y_a - 0.29))
-        for index in range(device.ng + 1):
-            if index % 2:
-                canvas.strip_vias(x + device.strip(index), y_a + SOURCE_STRAP[0], y_a + SOURCE_STRAP[1])
-            else:
-                canvas.strip_vias(x + device.strip(index), y_a + DRAIN_STRAP[0], y_a + DRAIN_STRAP[1])
-        canvas.box(M2, x, y_a + DRAIN_STRAP[0], x + device.width, y_a + DRAIN_STRAP[1])
-    canvas.box(M2, 0, y_a + SOURCE_STRAP[0], width, y_a + SOURCE_STRAP[1])
-
-    # summing node down to its rail between the cascodes
-    jumper = main.width + 0.5
-    canvas.box(M2, jumper - 0.3, RAIL["n"] - 0.15, jumper + 0.3, y_a + SOURCE_STRAP[0])
-    rails["n"].append(jumper)
-
-    # switch node out to the lane, sense over the main cascode on Metal4
-    middle = y_a + (DRAIN_STRAP[0] + DRAIN_STRAP[1]) / 2
-    canvas.box(M2, -GROUP_OUTER, middle - 0.5, 0, middle + 0.5)
-    points["S"] = (-GROUP_OUTER, middle)
-    canvas.stack(M2, M4, cal_x + 0.6, middle)
-    canvas.box(M4, -GROUP_OUTER, middle - 0.2, cal_x + 0.6, middle + 0.2)
-    points["SENSE"] = (-GROUP_OUTER, middle)
+    rails = {name: [] for name in RAIL_ORDER}
 
     # trim sources in mirrored halves about one centre
-    halves = [(2, "a"), (1, "a"), (0, "a"), (0, "b"), (1, "b"), (2, "b")]
-    centre_y = GROUP_ROW_B - TRIM_SOURCE[2][0] / 4
+    centre_y = row_b - tallest_trim / 2
     x = 0.3
-    vbn_low = 0.2
-    for weight, half in halves:
-        width_half, length = TRIM_SOURCE[weight]
-        device = Mos(width_half / 2, length, 1)
+    for weight, half, device in trims:
         bottom = snap(centre_y - device.finger / 2)
         canvas.mos(device, x, bottom, f"xt{weight}{half}")
         gate = canvas.gate_line(device, x, bottom)
@@ -210,50 +192,74 @@ def draw_group(canvas):
         top = bottom + device.finger
         for index, net in ((supply, "VSS"), (trim, f"trim{weight}")):
             strip = x + device.strip(index)
-            canvas.box(M1, strip - 0.08, top, strip + 0.08, RAIL[net])
-            canvas.strip_vias(strip, RAIL[net] - 0.145, RAIL[net] + 0.145)
+            canvas.box(M1, strip - 0.08, top, strip + 0.08, rail[net])
+            canvas.strip_vias(strip, rail[net] - 0.145, rail[net] + 0.145)
             rails[net].append(strip)
         x += device.width + 0.6
-    points["trim_centre"] = ((0.3 + x - 0.6) / 2, centre_y)
 
     # trim and sign switches; gates named as in odec_msb_cell
     x += 0.4
-    legs = [(0, "trim0", "T0", "T0B"), (1, "trim1", "T1", "T1B"), (2, "trim2", "T2", "T2B"), (3, "sign", "T3B", "T3")]
-    for weight, node, gate_to_node, gate_to_supply in legs:
-        size = SIGN_SWITCH if weight == 3 else TRIM_SWITCH[weight]
-        for suffix, gate_name, drain in (("n", gate_to_node, "n"), ("v", gate_to_supply, "VDD")):
-            device = Mos(*size)
-            bottom = GROUP_ROW_B - device.finger
-            canvas.mos(device, x, bottom, f"xs{weight}{suffix}")
-            gate = canvas.gate_line(device, x, bottom)
-            canvas.box(M1, gate - 0.13, bottom - 0.8, gate + 0.13, bottom - 0.18)
-            points["labels"].append((M1, gate_name, gate, bottom - 0.6))
-            for index, net in ((0, node), (1, drain)):
-                strip = x + device.strip(index)
-                canvas.box(M1, strip - 0.08, GROUP_ROW_B, strip + 0.08, RAIL[net])
-                canvas.strip_vias(strip, RAIL[net] - 0.145, RAIL[net] + 0.145)
-                rails[net].append(strip)
-            x += device.width + 0.5
-        x += 0.1
-    assert x < width, "trim row wider than the cascodes"
+    for weight, suffix, gate_name, node, drain, device in switches:
+        bottom = row_b - device.finger
+        canvas.mos(device, x, bottom, f"xs{weight}{suffix}")
+        gate = canvas.gate_line(device, x, bottom)
+        canvas.box(M1, gate - 0.13, bottom - 0.8, gate + 0.13, bottom - 0.18)
+        points["labels"].append((M1, gate_name, gate, bottom - 0.6))
+        for index in range(device.ng + 1):
+            net = node if index % 2 == 0 else drain
+            strip = x + device.strip(index)
+            canvas.box(M1, strip - 0.08, row_b, strip + 0.08, rail[net])
+            canvas.strip_vias(strip, rail[net] - 0.145, rail[net] + 0.145)
+            rails[net].append(strip)
+        x += device.width + (0.6 if suffix == "v" else 0.5)
+    width = max(cal_x + cal.width, x + 0.5)
+    points["width"] = width
+
+    # cascodes
+    for device, x, name, gate in ((main, 0.0, "xcm", "CM"), (cal, cal_x, "xcc", "CC")):
+        source, drain = straps(device.finger)
+        canvas.mos(device, x, y_a, name)
+        centre = canvas.gate_line(device, x, y_a)
+        points["labels"].append((M1, gate, centre, y_a - 0.29))
+        for index in range(device.ng + 1):
+            low, high = source if index % 2 else drain
+            canvas.strip_vias(x + device.strip(index), y_a + low, y_a + high)
+        canvas.box(M2, x, y_a + drain[0], x + device.width, y_a + drain[1])
+        canvas.box(M2, x, y_a + source[0], x + device.width, y_a + source[1])
+    joint = min(straps(main.finger)[0][1], straps(cal.finger)[0][1])
+    canvas.box(M2, main.width, y_a + 0.4, cal_x, y_a + joint)
+
+    # summing node down to its rail between the cascodes
+    jumper = main.width + 0.5
+    canvas.box(M2, jumper - 0.3, rail["n"] - 0.15, jumper + 0.3, y_a + 0.4)
+    rails["n"].append(jumper)
+
+    # switch node out to the lane, sense over the main cascode on Metal4
+    middle = y_a + sum(straps(main.finger)[1]) / 2
+    canvas.box(M2, -GROUP_OUTER, middle - 0.5, 0, middle + 0.5)
+    points["S"] = (-GROUP_OUTER, middle)
+    middle = y_a + sum(straps(cal.finger)[1]) / 2
+    canvas.stack(M2, M4, cal_x + 0.6, middle)
+    canvas.box(M4, -GROUP_OUTER, middle - 0.2, cal_x + 0.6, middle + 0.2)
+    points["SENSE"] = (-GROUP_OUTER, middle)
 
     # rails: summing node, sign and both supplies reach the edges
-    inner = width - 0.3
     for net, xs in rails.items():
         low, high = min(xs) - 0.2, max(xs) + 0.2
         if net in ("n", "sign", "VSS"):
             high = width
         if net in ("VDD", "VSS"):
             low = -GROUP_OUTER
-        canvas.box(M2, low, RAIL[net] - 0.15, high, RAIL[net] + 0.15)
-    points["VDD"] = (-GROUP_OUTER, RAIL["VDD"])
-    canvas.via(M1, (GROUP_PTAP[0] + GROUP_PTAP[1]) / 2, RAIL["VSS"])
+        canvas.box(M2, low, rail[net] - 0.15, high, rail[net] + 0.15)
+    points["VDD"] = (-GROUP_OUTER, rail["VDD"])
+    canvas.via(M1, (GROUP_PTAP[0] + GROUP_PTAP[1]) / 2, rail["VSS"])
     canvas.box(M1, 0.3, vbn_low, width, vbn_low + 0.3)
-    for net, y, lower in (("n", RAIL["n"], M2), ("sign", RAIL["sign"], M2), ("VSS", RAIL["VSS"], M2), ("VBN", vbn_low + 0.15, M1)):
+    inner = width - 0.3
+    for net, y, lower in (("n", rail["n"], M2), ("sign", rail["sign"], M2), ("VSS", rail["VSS"], M2), ("VBN", vbn_low + 0.15, M1)):
         canvas.stack(lower, M4, inner, y)
         canvas.box(M4, inner, y - 0.2, width, y + 0.2)
         points[net] = (width, y)
-    points["height"] = y_a + 8.18
+    points["height"] = y_a + max(main.finger, cal.finger) + 0.18
     return points
 
 
@@ -270,21 +276,20 @@ def draw_binary_group(canvas, x0, y0):
         canvas.mos(device, x, y_a, name)
         canvas.gate_line(device, x, y_a)
         gates += [x + device.gate(0), x + device.gate(device.ng - 1)]
+        source_strap, drain_strap = straps(device.finger)
         for index in range(device.ng + 1):
-            if index % 2:
-                canvas.strip_vias(x + device.strip(index), y_a + SOURCE_STRAP[0], y_a + SOURCE_STRAP[1])
-            else:
-                canvas.strip_vias(x + device.strip(index), y_a + DRAIN_STRAP[0], y_a + DRAIN_STRAP[1])
-        canvas.box(M2, x, y_a + SOURCE_STRAP[0], x + device.width, y_a + SOURCE_STRAP[1])
-        canvas.box(M2, x, y_a + DRAIN_STRAP[0], x + device.width, y_a + DRAIN_STRAP[1])
-        spots[source] = (x + device.width / 2, y_a + sum(SOURCE_STRAP) / 2)
-        spots[drain] = (x, x + device.width, y_a + sum(DRAIN_STRAP) / 2)
+            low, high = source_strap if index % 2 else drain_strap
+            canvas.strip_vias(x + device.strip(index), y_a + low, y_a + high)
+        canvas.box(M2, x, y_a + source_strap[0], x + device.width, y_a + source_strap[1])
+        canvas.box(M2, x, y_a + drain_strap[0], x + device.width, y_a + drain_strap[1])
+        spots[source] = (x + device.width / 2, y_a + sum(source_strap) / 2)
+        spots[drain] = (x, x + device.width, y_a + sum(drain_strap) / 2)
         x += device.width + 0.5
     canvas.box(M1, min(gates) - 0.13, y_a - 0.40, max(gates) + 0.13, y_a - 0.18)
     labels.append((M1, "VBC", (min(gates) + max(gates)) / 2, y_a - 0.29))
     xrc = spots["SENSEREF"]
     labels.append((M2, "SENSEREF", (xrc[0] + xrc[1]) / 2, xrc[2]))
-    return spots, labels, y_a + 8.18
+    return spots, labels
 
 
 # switch pair: halves of the OUTP switch on either side of the OUTN switch
@@ -293,6 +298,7 @@ PAIR_OUTP, PAIR_OUTN = (4.0, 8.0), (10.5, 14.5)
 
 def draw_pair(canvas, size):
     width, length, fingers = size
+    assert fingers % 2 == 0, "a switch pair is drawn with its OUTP switch in two halves, so its fingers must be even"
     half, full = Mos(width / 2, length, fingers // 2), Mos(width, length, fingers)
     finger = full.finger
     source = (0.2, snap(finger * 0.42))
@@ -385,9 +391,9 @@ def build():
     # groups beside the array: cells 1 to 4 on the left, 5 to 7 mirrored on the right
     group_cell = layout.create_cell("odec_core_msb")
     group = draw_group(Canvas(layout, group_cell))
-    group_pitch = 18.4
+    group_pitch = group["height"] + 0.8
     binary_y = array_top + 3.6
-    column_top = binary_y + 1.0 + 8.18
+    column_top = binary_y + 1.0 + max(Mos(*size).finger for size in [REF_CASCODE, *BINARY_CASCODE.values()]) + 0.18
     group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
                for k in range(1, 8)}
     left_origin = -3.6 - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
@@ -511,7 +517,7 @@ def build():
             canvas.via_array(M3, x + 0.4, y + 0.6, x + 1.26, y + 4.4)
 
     # binary group and the band that feeds it
-    spots, binary_labels, binary_top = draw_binary_group(canvas, 0.03, binary_y)
+    spots, binary_labels = draw_binary_group(canvas, 0.03, binary_y)
     labels += binary_labels
     # the reference line crosses the right channel, so it takes the gap between group 5's connectors
     band = {"nl2": array_top + 0.5, "nr": array_top + 1.2, "nl1": array_top + 1.9, "nl0": array_top + 2.6}
