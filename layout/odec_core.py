@@ -301,8 +301,8 @@ def draw_pair(canvas, size):
     assert fingers % 2 == 0, "a switch pair is drawn with its OUTP switch in two halves, so its fingers must be even"
     half, full = Mos(width / 2, length, fingers // 2), Mos(width, length, fingers)
     finger = full.finger
-    source = (0.2, snap(finger * 0.42))
-    drain = (snap(finger * 0.58), finger - 0.2)
+    source = (0.2, snap(finger * 0.3))
+    drain = (snap(finger * 0.7), finger - 0.2)
     parts = [("xsp_a", half, False), ("xsn", full, False), ("xsp_b", half, True)]
     x = 0.0
     centres = {}
