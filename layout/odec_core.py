@@ -73,6 +73,7 @@ class Canvas:
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
     def centred(self, layer, x, y, width, height):
+        x, y = snap(x), snap(y)
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def hline(self, layer, x0, x1, y, width):
@@ -546,7 +547,7 @@ def build():
     jog_tracks = [["S1", "S5"], ["S2", "S6"], ["S3", "S7"], ["S4"], ["SL2"], ["SL1"], ["SL0"], ["SENSE"], ["VDD"]]
     track_y = {net: jog_y + 0.8 * index for index, nets in enumerate(jog_tracks) for net in nets}
     switch_ptap = track_y["VDD"] + 0.8
-    switch_y = switch_ptap + 3.4
+    switch_y = snap(switch_ptap + 3.4)
     obstacles = []
     for (side, net), ys in riser_span.items():
         x = lane[side][net]
