@@ -28,14 +28,12 @@ QUARTER = [
     ["6", "2", "5", "1"],
 ]
 CENTRE_COLUMN = ["l2", "l1", "l2", "l0", None, "l2", "l1", "l2"]
-LEFT_CELLS, RIGHT_CELLS = ["1", "2", "3", "4"], ["5", "6", "7", "R"]
 # sign unit of each cell: (array row, array column), top row 0
 SIGN_UNIT = {"1": (0, 0), "3": (1, 0), "4": (2, 1), "2": (3, 1), "5": (4, 6), "7": (5, 6), "6": (7, 5)}
 
 GRID = 0.005
 M1, M2, M3, M4 = "M1", "M2", "M3", "M4"
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-          M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0), "Via3": (49, 0), M4: (50, 0)}
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0), "Via3": (49, 0), M4: (50, 0)}
 LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 METALS = [M1, M2, M3, M4]
 CUTS = {M1: "Via1", M2: "Via2", M3: "Via3"}
@@ -51,6 +49,8 @@ class Mos:
     def __init__(self, width, length, fingers):
         self.w, self.l, self.ng = width, length, fingers
         self.finger = width / fingers
+        # the PCell draws no contacts on such a finger and KLayout reports nothing
+        assert self.finger >= 0.3 or abs(self.finger * 100 - round(self.finger * 100)) < 1e-6, f"finger of {self.finger} um"
         self.pitch = length + 0.38
         self.width = snap(fingers * self.pitch + 0.3)
 
@@ -75,12 +75,6 @@ class Canvas:
     def centred(self, layer, x, y, width, height):
         x, y = snap(x), snap(y)
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def hline(self, layer, x0, x1, y, width):
-        self.box(layer, x0, y - width / 2, x1, y + width / 2)
-
-    def vline(self, layer, x, y0, y1, width):
-        self.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL_LAYERS[layer])).insert(db.DText(text, snap(x), snap(y)))
