@@ -11,6 +11,8 @@ BINARY_CASCODE = {"l2": (64.0, 0.25, 8), "l1": (32.0, 0.25, 4), "l0": (16.0, 0.2
 SIGN_SWITCH = (2.0, 0.13, 1)
 TRIM_SWITCH = {2: (1.0, 0.13, 1), 1: (1.0, 0.13, 1), 0: (1.0, 0.13, 1)}
 TRIM_SOURCE = {2: (5.0, 0.3), 1: (2.5, 0.3), 0: (1.25, 0.3)}
+# MIM decoupling capacitor on each CM line, (width, length) of the MIM, or None
+CM_DECAP = None
 
 OUTPUT = "build/layout/odec_core.gds"
 
@@ -32,11 +34,12 @@ CENTRE_COLUMN = ["l2", "l1", "l2", "l0", None, "l2", "l1", "l2"]
 SIGN_UNIT = {"1": (0, 0), "3": (1, 0), "4": (2, 1), "2": (3, 1), "5": (4, 6), "7": (5, 6), "6": (7, 5)}
 
 GRID = 0.005
-M1, M2, M3, M4 = "M1", "M2", "M3", "M4"
-LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0), "Via3": (49, 0), M4: (50, 0)}
+M1, M2, M3, M4, M5 = "M1", "M2", "M3", "M4", "M5"
+LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0),
+          "Via3": (49, 0), M4: (50, 0), "Via4": (66, 0), M5: (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
-METALS = [M1, M2, M3, M4]
-CUTS = {M1: "Via1", M2: "Via2", M3: "Via3"}
+METALS = [M1, M2, M3, M4, M5]
+CUTS = {M1: "Via1", M2: "Via2", M3: "Via3", M4: "Via4"}
 
 
 def snap(value):
@@ -223,6 +226,24 @@ def draw_group(canvas):
         canvas.box(M2, x, y_a + source[0], x + device.width, y_a + source[1])
     joint = min(straps(main.finger)[0][1], straps(cal.finger)[0][1])
     canvas.box(M2, main.width, y_a + 0.4, cal_x, y_a + joint)
+    height = y_a + max(main.finger, cal.finger) + 0.18
+
+    # decoupling capacitor over the group: top plate to CM beside the main cascode, bottom plate to VSS
+    if CM_DECAP:
+        mim_width, mim_length = CM_DECAP
+        assert mim_length <= height - 0.8, "the capacitor is taller than its group"
+        x_cm, y_cm = -0.3, y_a - 0.29
+        canvas.box(M1, -0.5, y_a - 0.40, main.gate(0) - 0.13, y_a - 0.18)
+        canvas.stack(M1, M5, x_cm, y_cm)
+        canvas.box(M5, x_cm - 0.35, y_cm - 0.35, x_cm + 0.35, y_cm + 1.35)
+        canvas.centred("TopVia1", x_cm, y_cm + 0.9, 0.42, 0.42)
+        x_mim, y_mim = 0.9, y_cm + 0.9 - mim_length / 2
+        y_mim = min(max(y_mim, 0.4), height - 0.4 - mim_length)
+        canvas.box("TopMetal1", x_cm - 0.84, y_cm + 0.06, x_mim + 1.4, y_cm + 1.74)
+        pcell = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{mim_width:g}u", "l": f"{mim_length:g}u"})
+        instance = canvas.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x_mim), snap(y_mim))))
+        instance.set_property(1, "xcd")
+        points["reach"] = x_mim + mim_width + 0.6
 
     # summing node down to its rail between the cascodes
     jumper = main.width + 0.5
@@ -254,7 +275,10 @@ def draw_group(canvas):
         canvas.stack(lower, M4, inner, y)
         canvas.box(M4, inner, y - 0.2, width, y + 0.2)
         points[net] = (width, y)
-    points["height"] = y_a + max(main.finger, cal.finger) + 0.18
+    if CM_DECAP:
+        canvas.via(M4, inner, rail["VSS"])
+        canvas.box(M5, 0.9, rail["VSS"] - 0.2, inner + 0.2, rail["VSS"] + 0.2)
+    points["height"] = height
     return points
 
 
@@ -392,6 +416,7 @@ def build():
     group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
                for k in range(1, 8)}
     left_origin = -3.6 - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
+    assert left_origin + group.get("reach", 0.0) < centre_x - 1.0, "the decoupling capacitors of both sides meet"
     column_bottom = min(group_y.values())
     lane = {"left": {}, "right": {}}
     for index, net in enumerate(["S1", "S2", "S3", "S4", "SENSE", "VDD"]):

@@ -114,9 +114,13 @@ A switch pair must have an even finger count, because its OUTP switch is drawn i
 taller than the trim sources makes its group taller, and fingers longer than about 3 um make the switch
 row taller than it needs to be, so wide switches are better given more fingers. A size set with a sign pair
 of 10 um, trim pairs of 5 and 2.5 um, a cal cascode of 64 um and MSB switches of 48 um was built in a scratch
-copy with the schematic changed to match, and it passed DRC, LVS and the centroid check. No decoupling
-capacitor is drawn on the CM lines, because the schematic has none. Metal5 and TopMetal1 are free over every
-group for a MIM capacitor.
+copy with the schematic changed to match, and it passed DRC, LVS and the centroid check.
+
+``CM_DECAP`` gives the MIM size of a decoupling capacitor on each CM line, drawn over its group and
+reaching over the channel, with the top plate on CM and the bottom plate on VSS. It is ``None`` now, because
+the schematic has no such capacitor. With ``(41.0, 16.2)``, about 1.0 pF, and a matching ``cap_cmim`` from CM
+to VSS in ``odec_msb_cell``, a scratch copy passed DRC and LVS. The capacitors of the two sides must stay
+apart at the array's centre line, which bounds the width to about 41 um at this group size.
 
 Centroid check
 --------------
