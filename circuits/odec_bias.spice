@@ -2,8 +2,8 @@
 
 * reference leg, cascoded like a unit
 * about 7u against a 10u unit gives 100 x IREF in 63 units, trimmed in simulation for the narrower fingers
-xref refd IREF VSS VSS sg13_lv_nmos w=6.8u l=0.3u ng=2
-xrefc IREF VBC refd VSS sg13_lv_nmos w=10u l=0.25u ng=2
+xref refd IREF VSS VSS sg13_lv_nmos w=6.7u l=0.3u ng=2
+xrefc IREF VBC refd VSS sg13_lv_nmos w=5u l=0.25u ng=1
 
 * unit gate line
 * a small series resistor and a large decap keep switching kickback off the mirror
@@ -17,7 +17,7 @@ xcn2 VBN VSS cap_cmim w=40u l=40u
 xbs pgate VBN VSS VSS sg13_lv_nmos w=12.6u l=0.3u ng=4
 xbp pgate pgate VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 xbm VBC pgate VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
-xbd VBC VBC vbcs VSS sg13_lv_nmos w=20u l=0.25u ng=4
+xbd VBC VBC vbcs VSS sg13_lv_nmos w=10u l=0.25u ng=2
 xbr vbcs VSS VSS rppd w=4u l=17u
 xcc1 VBC VSS cap_cmim w=40u l=40u
 xcc2 VBC VSS cap_cmim w=40u l=40u

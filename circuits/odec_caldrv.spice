@@ -244,43 +244,43 @@ ct7_3b T7_3B VSS 10f
 * once settled nothing draws dc current from the bias line.
 xpsel1 selb1 CALSEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel1 selb1 CALSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm1 CM1 CALSEL0 VBC VBC sg13_lv_pmos w=2u l=0.13u    $ body on VBC to avoid body effect at low VBC
+xpcm1 CM1 CALSEL0 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4    $ about 200 ohm, with 1 pF in the core; body on VBC
 xncm1 CM1 CALSEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u    $ cascode gate settles within the settling cycle
 xpcc1 CC1 selb1 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc1 CC1 selb1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel2 selb2 CALSEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel2 selb2 CALSEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm2 CM2 CALSEL1 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm2 CM2 CALSEL1 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm2 CM2 CALSEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc2 CC2 selb2 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc2 CC2 selb2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel3 selb3 CALSEL2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel3 selb3 CALSEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm3 CM3 CALSEL2 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm3 CM3 CALSEL2 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm3 CM3 CALSEL2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc3 CC3 selb3 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc3 CC3 selb3 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel4 selb4 CALSEL3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel4 selb4 CALSEL3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm4 CM4 CALSEL3 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm4 CM4 CALSEL3 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm4 CM4 CALSEL3 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc4 CC4 selb4 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc4 CC4 selb4 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel5 selb5 CALSEL4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel5 selb5 CALSEL4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm5 CM5 CALSEL4 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm5 CM5 CALSEL4 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm5 CM5 CALSEL4 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc5 CC5 selb5 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc5 CC5 selb5 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel6 selb6 CALSEL5 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel6 selb6 CALSEL5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm6 CM6 CALSEL5 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm6 CM6 CALSEL5 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm6 CM6 CALSEL5 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc6 CC6 selb6 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc6 CC6 selb6 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpsel7 selb7 CALSEL6 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel7 selb7 CALSEL6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm7 CM7 CALSEL6 VBC VBC sg13_lv_pmos w=2u l=0.13u
+xpcm7 CM7 CALSEL6 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4
 xncm7 CM7 CALSEL6 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xpcc7 CC7 selb7 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc7 CC7 selb7 VSS VSS sg13_lv_nmos w=1u l=0.13u

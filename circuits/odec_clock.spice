@@ -46,8 +46,8 @@ xkrt rept repc VDD VSS odec_clock_inv wn=0.3u wp=0.6u ngn=1 ngp=1
 xkrc repc rept VDD VSS odec_clock_inv wn=0.3u wp=0.6u ngn=1 ngp=1
 
 * trunk, one inverter per rail at a fanout of about 3
-xtrt rept trt VDD VSS odec_clock_inv wn=20u wp=52u ngn=14 ngp=35
-xtrc repc trc VDD VSS odec_clock_inv wn=20u wp=52u ngn=14 ngp=35
+xtrt rept trt VDD VSS odec_clock_inv wn=14.00u wp=36.40u ngn=10 ngp=24
+xtrc repc trc VDD VSS odec_clock_inv wn=14.00u wp=36.40u ngn=10 ngp=24
 xkt trt trc VDD VSS odec_clock_inv wn=1.5u wp=3.75u ngn=1 ngp=3
 xkc trc trt VDD VSS odec_clock_inv wn=1.5u wp=3.75u ngn=1 ngp=3
 * wire estimate
@@ -56,26 +56,26 @@ cwtrt trt VSS 30f
 cwtrc trc VSS 30f
 
 * leaf drivers, each sized to its own flip-flop pin and wire at a fanout of 3
-xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=7.75u wp=19.38u ngn=6 ngp=13
-xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=9.11u wp=22.77u ngn=7 ngp=16
-xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=4.29u wp=10.72u ngn=3 ngp=8
-xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=4.96u wp=12.4u ngn=4 ngp=9
-xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=2.52u wp=6.3u ngn=2 ngp=5
-xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=2.96u wp=7.4u ngn=2 ngp=5
-xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.68u wp=4.2u ngn=2 ngp=3
-xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=1.93u wp=4.83u ngn=2 ngp=4
+xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
+xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
+xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=2.66u wp=6.65u ngn=2 ngp=5
+xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=3.08u wp=7.69u ngn=2 ngp=6
+xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=1.56u wp=3.91u ngn=1 ngp=3
+xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=1.84u wp=4.59u ngn=1 ngp=3
+xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.04u wp=2.60u ngn=1 ngp=2
+xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=1.20u wp=2.99u ngn=1 ngp=2
 
 * leaf wires
 * wire estimate

@@ -20,16 +20,16 @@ xl2u1 nl2 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xl2u2 nl2 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xl2u3 nl2 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xl2u4 nl2 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xl2c SL2 VBC nl2 VSS sg13_lv_nmos w=64u l=0.25u ng=8
+xl2c SL2 VBC nl2 VSS sg13_lv_nmos w=32u l=0.25u ng=4
 
 * binary cell of two units
 xl1u1 nl1 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xl1u2 nl1 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xl1c SL1 VBC nl1 VSS sg13_lv_nmos w=32u l=0.25u ng=4
+xl1c SL1 VBC nl1 VSS sg13_lv_nmos w=16u l=0.25u ng=2
 
 * binary cell of one unit
 xl0u1 nl0 VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xl0c SL0 VBC nl0 VSS sg13_lv_nmos w=16u l=0.25u ng=2
+xl0c SL0 VBC nl0 VSS sg13_lv_nmos w=8u l=0.25u ng=1
 
 * reference cell, always into SENSEREF
 xru1 nr VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
@@ -40,31 +40,31 @@ xru5 nr VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xru6 nr VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xru7 nr VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xru8 nr VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xrc SENSEREF VBC nr VSS sg13_lv_nmos w=128u l=0.25u ng=16
+xrc SENSEREF VBC nr VSS sg13_lv_nmos w=64u l=0.25u ng=8
 
 * switch pairs
-* 5.25u a unit, 330 um of drain on each output; at the slow corner the on switch
-* needs 0.73 V of gate drive, so its source sits near 0.35 V at full scale
-xsp1 OUTP QP1 S1 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn1 OUTN QN1 S1 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp2 OUTP QP2 S2 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn2 OUTN QN2 S2 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp3 OUTP QP3 S3 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn3 OUTN QN3 S3 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp4 OUTP QP4 S4 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn4 OUTN QN4 S4 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp5 OUTP QP5 S5 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn5 OUTN QN5 S5 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp6 OUTP QP6 S6 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn6 OUTN QN6 S6 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsp7 OUTP QP7 S7 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xsn7 OUTN QN7 S7 VSS sg13_lv_nmos w=42u l=0.13u ng=16
-xspl2 OUTP QPL2 SL2 VSS sg13_lv_nmos w=21u l=0.13u ng=8
-xsnl2 OUTN QNL2 SL2 VSS sg13_lv_nmos w=21u l=0.13u ng=8
-xspl1 OUTP QPL1 SL1 VSS sg13_lv_nmos w=10.5u l=0.13u ng=4
-xsnl1 OUTN QNL1 SL1 VSS sg13_lv_nmos w=10.5u l=0.13u ng=4
-xspl0 OUTP QPL0 SL0 VSS sg13_lv_nmos w=5.25u l=0.13u ng=2
-xsnl0 OUTN QNL0 SL0 VSS sg13_lv_nmos w=5.25u l=0.13u ng=2
+* 3.5u a unit. narrower switches move less charge at their source when they change, but the
+* source sits lower, 0.29 V at the slow corner against 0.33 V at 5.25u a unit
+xsp1 OUTP QP1 S1 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn1 OUTN QN1 S1 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp2 OUTP QP2 S2 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn2 OUTN QN2 S2 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp3 OUTP QP3 S3 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn3 OUTN QN3 S3 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp4 OUTP QP4 S4 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn4 OUTN QN4 S4 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp5 OUTP QP5 S5 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn5 OUTN QN5 S5 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp6 OUTP QP6 S6 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn6 OUTN QN6 S6 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsp7 OUTP QP7 S7 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xsn7 OUTN QN7 S7 VSS sg13_lv_nmos w=28u l=0.13u ng=16
+xspl2 OUTP QPL2 SL2 VSS sg13_lv_nmos w=14u l=0.13u ng=8
+xsnl2 OUTN QNL2 SL2 VSS sg13_lv_nmos w=14u l=0.13u ng=8
+xspl1 OUTP QPL1 SL1 VSS sg13_lv_nmos w=7u l=0.13u ng=4
+xsnl1 OUTN QNL1 SL1 VSS sg13_lv_nmos w=7u l=0.13u ng=4
+xspl0 OUTP QPL0 SL0 VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+xsnl0 OUTN QNL0 SL0 VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 
 * wire estimates
 cs1 S1 VSS 15f
@@ -113,9 +113,16 @@ xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * main and cal cascodes
 * l=0.25u, because a short cascode let switch-node steps reach the units and left a tail on the output
-* equal devices, so the summing node sits at the same voltage in both modes
-xcm S CM n VSS sg13_lv_nmos w=128u l=0.25u ng=16
-xcc SENSE CC n VSS sg13_lv_nmos w=128u l=0.25u ng=16
+* equal devices, so the summing node sits at the same voltage in both modes. the units' current
+* moves about 0.8%/10 mV with their drain, so the cascodes must match the reference cell's one.
+* 64u keeps the summing node under 0.3 pF
+xcm S CM n VSS sg13_lv_nmos w=64u l=0.25u ng=8
+xcc SENSE CC n VSS sg13_lv_nmos w=64u l=0.25u ng=8
+
+* main cascode gate decoupling
+* the gate follows the summing node through cgs unless it is held, and the pull-up in odec_caldrv
+* alone is too weak at 1 GHz
+xdcm CM VSS cap_cmim w=25.8u l=25.8u
 
 * wire estimate
 cn n VSS 20f

@@ -5,22 +5,24 @@
 .param size={units+0.4}
 
 * master tail, 159 uA per unit
+* the master has only the second half of the period to settle before the slave opens, and a
+* slower master left the slave creeping towards its level through the whole next period
 xmtail MT VBN VSS VSS sg13_lv_nmos w={size*10u} l=0.3u ng={2*units}
 
 * master clock steering, transparent while ck is low
-xmtrack MA CKB MT VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
-xmhold MB CK MT VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
+xmtrack MA CKB MT VSS sg13_lv_nmos w={size*3u} l=0.13u ng={2*units}
+xmhold MB CK MT VSS sg13_lv_nmos w={size*3u} l=0.13u ng={2*units}
 
 * master input pair
 * ma is pulled to vdd while the master holds. left floating, it is charged through the input
 * device whose gate rises, and that charge is taken from the held output (15 ps of hold time).
 xmpre MA CKB VDD VDD sg13_lv_pmos w={size*1u} l=0.13u ng={units}
-xmin1 MN DP MA VSS sg13_lv_nmos w={size*2u} l=0.13u ng={4*units}
-xmin2 MP DN MA VSS sg13_lv_nmos w={size*2u} l=0.13u ng={4*units}
+xmin1 MN DP MA VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
+xmin2 MP DN MA VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
 
 * master keeper
-xmkeep1 MN MP MB VSS sg13_lv_nmos w={size*2.5u} l=0.13u ng={4*units}
-xmkeep2 MP MN MB VSS sg13_lv_nmos w={size*2.5u} l=0.13u ng={4*units}
+xmkeep1 MN MP MB VSS sg13_lv_nmos w={size*2.5u} l=0.13u ng={2*units}
+xmkeep2 MP MN MB VSS sg13_lv_nmos w={size*2.5u} l=0.13u ng={2*units}
 
 * master loads, 0.46 V swing
 xmload1 VDD MP VSS rppd w={size*0.5u} l=5.5u
@@ -31,24 +33,43 @@ cwm1 MP VSS 0.5f
 * wire estimate
 cwm2 MN VSS 0.5f
 
-* slave tail, 175 uA per unit
-xstail ST VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
+* slave tail, 140 uA per unit
+xstail ST VBN VSS VSS sg13_lv_nmos w={size*8.8u} l=0.3u ng={2*units}
 
 * slave clock steering, transparent while ck is high
-xstrack SA CK ST VSS sg13_lv_nmos w={size*6u} l=0.13u ng={4*units}
-xshold SB CKB ST VSS sg13_lv_nmos w={size*6u} l=0.13u ng={4*units}
+xstrack SA CK ST VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
+xshold SB CKB ST VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 
 * slave input pair
-xsin1 QN MP SA VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
-xsin2 QP MN SA VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
+xsin1 SN MP SA VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
+xsin2 SP MN SA VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 
 * slave keeper
-xskeep1 QN QP SB VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
-xskeep2 QP QN SB VSS sg13_lv_nmos w={size*3u} l=0.13u ng={4*units}
+xskeep1 SN SP SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
+xskeep2 SP SN SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 
-* slave loads, about 0.5 V swing to keep the off switch under 1e-3 of the cell current at ff
-xsload1 VDD QP VSS rppd w={size*0.5u} l=5.4u
-xsload2 VDD QN VSS rppd w={size*0.5u} l=5.4u
+* slave loads, 0.5 V swing
+xsload1 VDD SP VSS rppd w={size*0.5u} l=6.75u
+xsload2 VDD SN VSS rppd w={size*0.5u} l=6.75u
+
+* wire estimate
+cws1 SP VSS 0.5f
+* wire estimate
+cws2 SN VSS 0.5f
+
+* switch driver, 175 uA per unit
+* an unclocked pair between latch and switch gates. it settles the gates with its own rc and
+* keeps the slave's clock kick and the master's feedthrough in hold off the switch sources.
+xbtail BT VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
+xbin1 QN SP BT VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
+xbin2 QP SN BT VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
+
+* driver loads, 0.35 V swing
+* every 10 mV of swing is charge moved at the switch source at each change, and 0.4 V left a
+* full-scale step 0.43 LSB off at the end of its period against 0.28 LSB. the off switch carries
+* 0.7% of the cell current at typical and 1.3% at the fast corner, a gain error that the bias trims
+xbload1 VDD QP VSS rppd w={size*0.5u} l=3.8u
+xbload2 VDD QN VSS rppd w={size*0.5u} l=3.8u
 
 * wire estimate
 cwq1 QP VSS 1f

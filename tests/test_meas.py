@@ -7,6 +7,7 @@ import pytest
 import codes
 import convert
 import inl
+import settle
 from dac import (MeasureError, crossings, endpoint_linearity, glitch_impulse, glitch_impulse_periodic, load_wrdata,
                  settling_time, settling_time_periodic,
                  spectrum_figures, worst)
@@ -229,6 +230,35 @@ def test_periodic_glitch_impulse_removes_the_ripple(area):
     bump = np.interp(time, [1.12e-9, 1.13e-9, 1.14e-9], [0, 2 * area / 20e-12, 0], left=0, right=0)
     value = ideal + bump + ripple(time, period)
     assert glitch_impulse_periodic(time, value, 1.0e-9, period, 2, 2) == pytest.approx(area, rel=0.02)
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_step_errors_known_overshoot_tail_and_precursor(direction):
+    lsb = 0.008
+    levels = [0.0] * 9 + [63 * lsb] * 8
+    levels[8] -= 0.3 * lsb
+    levels[9] += 0.5 * lsb
+    levels[10] += 0.1 * lsb
+    at_edges = direction * np.array(levels)
+    first, second, precursor, step = settle.step_errors(at_edges, 8)
+    assert first / lsb == pytest.approx(0.5)
+    assert second / lsb == pytest.approx(0.1)
+    assert precursor / lsb == pytest.approx(-0.3)
+    assert step / lsb == pytest.approx(63)
+
+
+def test_step_errors_slow_step_reads_negative():
+    at_edges = np.array([0.0] * 9 + [0.4, 0.49] + [0.5] * 6)
+    first, second, _, _ = settle.step_errors(at_edges, 8)
+    assert first == pytest.approx(-0.1)
+    assert second == pytest.approx(-0.01)
+
+
+def test_step_errors_need_a_step_and_its_levels():
+    with pytest.raises(MeasureError):
+        settle.step_errors(np.zeros(12), 6)
+    with pytest.raises(MeasureError):
+        settle.step_errors(np.arange(12.0), 9)
 
 
 def write_trims(folder, done, bits):
