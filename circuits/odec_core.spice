@@ -44,7 +44,7 @@ xrc SENSEREF VBC nr VSS sg13_lv_nmos w=64u l=0.25u ng=8
 
 * switch pairs
 * 3.5u a unit. narrower switches move less charge at their source when they change, but the
-* source sits lower, 0.29 V at the slow corner against 0.33 V at 5.25u a unit
+* source sits lower, 0.28 V at the slow corner against 0.33 V at 5.25u a unit
 xsp1 OUTP QP1 S1 VSS sg13_lv_nmos w=28u l=0.13u ng=16
 xsn1 OUTN QN1 S1 VSS sg13_lv_nmos w=28u l=0.13u ng=16
 xsp2 OUTP QP2 S2 VSS sg13_lv_nmos w=28u l=0.13u ng=16

@@ -48,7 +48,7 @@ xsin2 SP MN SA VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 xskeep1 SN SP SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 xskeep2 SP SN SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 
-* slave loads, 0.5 V swing
+* slave loads, 0.45 V swing
 xsload1 VDD SP VSS rppd w={size*0.5u} l=6.75u
 xsload2 VDD SN VSS rppd w={size*0.5u} l=6.75u
 
@@ -64,10 +64,10 @@ xbtail BT VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
 xbin1 QN SP BT VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
 xbin2 QP SN BT VSS sg13_lv_nmos w={size*2u} l=0.13u ng={2*units}
 
-* driver loads, 0.35 V swing
-* every 10 mV of swing is charge moved at the switch source at each change, and 0.4 V left a
+* driver loads, 0.41 V swing (0.36 V slow, 0.43 V fast)
+* every 10 mV of swing is charge moved at the switch source at each change, and 0.46 V left a
 * full-scale step 0.43 LSB off at the end of its period against 0.28 LSB. the off switch carries
-* 0.7% of the cell current at typical and 1.3% at the fast corner, a gain error that the bias trims
+* 0.16% of the cell current at typical and 0.24% at the fast corner
 xbload1 VDD QP VSS rppd w={size*0.5u} l=3.8u
 xbload2 VDD QN VSS rppd w={size*0.5u} l=3.8u
 

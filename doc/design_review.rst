@@ -88,3 +88,124 @@ the README's table of results and in ``signoff/pending``.
        takes each decision as CMPOUT xor SWAP. The port table says so.
      - the inl bench, whose calibration runs the comparator and the logic together in the transient.
        The real-number model is not built yet and must make the same inversion.
+
+First circuit
+-------------
+
+The first complete circuit was read block by block and simulated on the schematic at the corners named in
+each case. Each finding below carries its fix or its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Convert at typical. A full-scale step was 2.0 LSB off at the convert sampling point, 200 ps after
+       the flip-flop clock edge, so 46 codes failed. The switch common source and the summing node moved
+       with the switch gates and drew their charge through the on switch.
+     - serious
+     - A switch driver after the slave latch, switches at 3.5 um a unit, cascodes halved, the master at
+       full current (doc/notes/output-tail-after-steps.rst). The step is 0.27 and 0.29 LSB off at
+       typical.
+     - the settle bench prints the step's error at the sampling point in each direction
+       (``step_error_*``) and the move ahead of the step (``step_precursor_lsb``); convert_typical.
+       Slow and fast not run yet.
+   * - F2
+     - Every 4 GS/s row at slow. The flip-flop clock swings 0.53 V at ss, 1.08 V, -20 C, and the decoder
+       spread is 70, 139 and 52 ps at typical, slow and fast against 60 ps.
+     - serious
+     - Not fixed yet. The clock leaves were only rescaled to the lighter flip-flop pins.
+     - decoder bench and convert at every corner, not run on this circuit.
+   * - F3
+     - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
+     - moderate
+     - The switch driver keeps the slave's kick off the switch gates. 17 mV at typical.
+     - settle prints ``ripple_mv``.
+   * - F4
+     - Power at typical, 72.3 mW against 80 mW before the fixes of F1 and F2 add current.
+     - moderate
+     - The slave and its clock pins were made lighter and the clock leaves rescaled. 78.9 mW at typical
+       with the driver. Power by block is not printed yet.
+     - power bench at typical.
+   * - F5
+     - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.
+     - serious for landing
+     - Not fixed yet.
+     - the CI wall time in the README.
+   * - F6
+     - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at
+       1 GHz, so the gate followed the summing node.
+     - moderate
+     - 1 pF of MIM on each CM line in odec_core and a 20 um pull-up in odec_caldrv. The step is 0.00 LSB
+       off one period after it at typical.
+     - settle (``step_error_*_next_lsb``) at typical; slow not run yet.
+   * - F7
+     - Trim range at slow. The 2 um sign switch drops 90 mV, steps come out at 0.084 to 0.39 LSB against
+       0.125 to 0.5, and code 0 sits 0.06 to 0.14 LSB below the reference cell.
+     - moderate
+     - Not fixed yet.
+     - a trim bench, not built yet.
+   * - F8
+     - Bench clock level. clock.inc drives 0.3 Vpp differential at the pins against 0.6 Vpp in the ports
+       table, and tlaunch was centred at that level.
+     - moderate
+     - Not fixed yet.
+     - decoder bench window offset, make launch; not run.
+   * - F9
+     - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
+       because Verilator zeroes its registers.
+     - moderate
+     - Not fixed yet.
+     - inl bench and the Icarus reset test; not built.
+
+Switch driver
+-------------
+
+The switch driver added to odec_retimer, with the narrower switches, halved cascodes, CM decoupling and
+rescaled clock leaves that came with it, was read by a reviewer who had no part in it, with DC operating
+points and scratch transients on the schematic. The driver's stack, its full switching at every corner, the
+off-switch leakage (at most 0.15 LSB of full scale), the output low level at slow (0.822 V against 0.818 V)
+and the calibration pull-down of the 1 pF CM lines were found right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Settling at slow with an ideal flip-flop clock. A full-scale step is 0.72 and 0.70 LSB off at the
+       end of its period and settles in 214 ps, because the slave tail is in triode (0.17 V) and the slave
+       output still rises by 24 mV over the last 75 ps, which the driver passes on.
+     - serious
+     - Not fixed yet. More headroom for the slave tail at ss (its clock switches were narrowed to 2.4 um
+       a unit) or a driver that switches fully before the slave's last 10%.
+     - settle at slow, once the flip-flop clock works there.
+   * - C2
+     - The flip-flop clock at slow. CKM1 stays near 0 V through the settle bench, so every retimer tail is
+       starved. Scaling the leaves to the lighter pins keeps their fanout and cannot mend it.
+     - serious
+     - Not fixed yet (F2).
+     - decoder bench and every bench at slow.
+   * - C3
+     - Calibration after a cell leaves it. Recharging its 1 pF CM line pulls VBC down 75 mV at slow (34 mV
+       before), and SENSE minus SENSEREF is off by 1.47 mV at the first decision, about 0.35 of a trim
+       step, 0.90 mV 10 ns later.
+     - minor
+     - Not fixed yet. About three times the VBC decoupling, or one more settling cycle in odec_cal after
+       CALSEL moves.
+     - inl at every corner.
+   * - C4
+     - Comments gave the driver swing as 0.35 V and the off-switch leakage as 0.7% and 1.3%, where DC
+       operating points give 0.41 V and 0.16% and 0.24%.
+     - minor
+     - Comments and notes corrected.
+     - none needed.

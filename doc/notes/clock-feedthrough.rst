@@ -11,3 +11,7 @@ The benches therefore read the level of a period a fifth of a period before the 
 settle and glitch measurements compare the output with its own settled waveform a whole number of periods
 later at the same clock phase. The settle bench prints the ripple (``ripple_mv``) beside the settling time,
 and the glitch bench prints the impulse against a plain ideal step as well (``impulse_raw_pvs``).
+
+The switch driver that now sits between each slave latch and its switch pair keeps most of this kick off the
+switch gates, and the ripple with the code held fell to 17 mV at typical (settle bench, schematic). The
+benches still read each level a fifth of a period ahead of the flip-flop clock edge.

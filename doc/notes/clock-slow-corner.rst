@@ -10,3 +10,8 @@ At typical the edges are 53 ps from 10 to 90% and the clock takes 20.9 mW, again
 The replica is a chain of inverters, because stages built from the decoder's AOI gate did not pass a 4 GHz
 clock. It tracks the decoder within 13% at typical and 18% at the fast corner. Every 4 GS/s row at the slow corner is
 therefore open (the inl bench, clocked at 500 MHz, works there), and the clock tree, the flip-flops' clock load and the replica are the next work on the clock.
+
+The switch driver made the flip-flop clock pins lighter, and the leaf drivers and trunk were scaled down with
+them to hold the power row, so the tree is no faster at the slow corner than before. The settle and convert
+benches at ss, 1.08 V and -20 C still see fewer than four rising edges at the flip-flops (signoff sim on the
+committed circuit).

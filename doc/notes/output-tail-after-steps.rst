@@ -29,7 +29,7 @@ Fix
 ---
 
 The retimer now has three stages: the master (159 uA a unit, 0.46 V), the slave latch (140 uA a unit,
-0.5 V), and an unclocked switch driver (175 uA a unit, 0.35 V) whose pair is the only load of the slave. The
+0.45 V), and an unclocked switch driver (175 uA a unit, 0.41 V) whose pair is the only load of the slave. The
 driver settles the switch gates with its own RC and keeps the slave's clock kick and the master's feedthrough
 off the switch sources. The switches are 3.5 um a unit (28 um for an MSB cell), the main, cal, reference and
 binary cascodes are half as wide as before (64 um for eight units), and each main-cascode gate line carries
@@ -38,11 +38,16 @@ cascode of odec_bias were narrowed with the cascodes, so that the unit drains an
 the same current density, and the reference leg was set to 6.7 um for full scale. The flip-flop clock pins
 carry less gate, so the clock leaf drivers were scaled to 0.62 and the trunk to 0.7 of their widths.
 
-The off switch carries 0.7% of the cell current at typical and 1.3% at the fast corner with a 0.35 V gate
-swing (DC operating point of one switch pair). This scales every cell alike, so it is a gain error, which the
-bias trim takes up. The switch common source sits at 0.29 V at the slow corner with 28 um switches against
-0.33 V with 42 um, which leaves the cascode little headroom there. Both stay to be checked at the slow and
-fast corners.
+In DC operating points of the whole core the driver swings 0.41 V at typical, 0.36 V at slow and 0.43 V at
+fast, and the off switches carry 0.16% of the cell current at typical and 0.24% at the fast corner, at most
+0.15 LSB of full scale. The switch common source sits at 0.28 V at the slow corner with 28 um switches against
+0.33 V with 42 um, which leaves the MSB cascode 0.107 V there.
+
+At the fast corner the step is 0.07 LSB off and convert reads 0 wrong codes. The slow corner is not met. With
+the flip-flop clock replaced by ideal edges, a full-scale step at ss, 1.08 V and -20 C is still 0.72 LSB
+(rising) and 0.70 LSB (falling) off at the end of its period and settles in 214 ps, because the slave tail is
+in triode there (0.17 V on its drain) and the slave output still rises by 24 mV over the last 75 ps, which
+the driver passes on (scratch deck of the settle bench with an ideal clock, read with meas/settle.py).
 
 Results
 -------
@@ -103,16 +108,16 @@ and fall, in LSB, and the move ahead of the step):
    * - and no cal cascode
      - 1.94, 1.94
      - -0.75
-   * - and a 0.33 V slave swing
+   * - and the slave load resistors at two thirds (about 0.33 V)
      - 0.68, 0.68
      - -0.89
    * - and the slave at twice the current with half the load (ripple 79 mV)
      - 0.35, 0.37
      - -0.79
-   * - 0.33 V slave swing with the clock leaf drivers skewed for a high crossing (ripple 26 mV)
+   * - the same with the clock leaf drivers skewed for a high crossing (ripple 26 mV)
      - 1.60, 1.64
      - -0.66
-   * - a switch driver after the slave (master 80, slave 210, driver 262 uA a unit, 0.35 V), 28 um
+   * - a switch driver after the slave (master 80, slave 210, driver 262 uA a unit, 0.41 V), 28 um
        switches, 64 um cascodes, no cal cascode (full scale 5% low until the bias followed the cascodes)
      - 0.40, 0.50
      - -0.04
@@ -122,13 +127,13 @@ and fall, in LSB, and the move ahead of the step):
    * - the same with the cal cascode back and 1 pF on the main cascode gates
      - 0.54, 0.62
      - -0.04
-   * - and a 0.40 V driver swing
+   * - and a 0.46 V driver swing
      - 1.24, 1.29
      - 0.04
-   * - 0.35 V, with the master swing at 0.6 V
+   * - the driver at 0.41 V, with the master swing at 0.6 V
      - 0.71, 0.72
      - -0.05
-   * - 0.35 V, with the master at full current (159 uA a unit)
+   * - the driver at 0.41 V, with the master at full current (159 uA a unit)
      - 0.23, 0.24
      - -0.12
    * - and slave and driver at 140 and 175 uA a unit
@@ -137,7 +142,7 @@ and fall, in LSB, and the move ahead of the step):
    * - and the clock leaves and trunk scaled to the lighter clock pins (the design)
      - 0.27, 0.29
      - -0.12
-   * - the design with a 0.40 V driver swing
+   * - the design with a 0.46 V driver swing
      - 0.43, 0.42
      - -0.06
 

@@ -8,3 +8,7 @@ the flip-flop from 64 ps to 70 to 90 ps.
 
 The tails are left in triode at the slow corner, where they carry about 8% less current. The retimer
 needs no current accuracy, and its output swing at ss (0.47 V) still turns the off switch fully off.
+
+The switch driver added after the slave has no clock switch in its stack (tail, input pair and load), so
+its tail keeps more headroom than the latches' at the slow corner. It has not been simulated at the slow
+corner yet.

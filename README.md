@@ -6,14 +6,16 @@ Gray-coded word of the link's flash ADC and delivers 10 mA of differential full 
 thermometer cells of eight units and the three LSBs drive binary cells of four, two and one unit. Both
 codes are decoded from Gray in static CMOS with every output at the same depth, and one CML master-slave
 flip-flop per cell realigns them just ahead of the switch pairs (hybrid segmented decoding with CML
-retiming). The flip-flops are clocked through a replica of the input buffer and decoder, so that their
-sampling edge follows the decoder over process, supply and temperature. At power-up each MSB cell is
-trimmed against an eight-unit reference cell by a comparator and a binary search in logic.
+retiming). Each flip-flop drives its switch pair through an unclocked CML switch driver, so that the
+switch gates settle with their own RC and carry neither the clock kick nor the master's feedthrough. The
+flip-flops are clocked through a replica of the input buffer and decoder, so that their sampling edge
+follows the decoder over process, supply and temperature. At power-up each MSB cell is trimmed against an
+eight-unit reference cell by a comparator and a binary search in logic.
 
 ```
- D[5:0] Gray ──> decoder ──10 pairs──> 10 CML flip-flops ──> 10 switch pairs ──> OUTP/OUTN ── 50R on chip + 50R||0.3pF bench
- (CMOS)          (static CMOS)          ^ (CMOS clock)       ^ tail of each cell
- CLKP/N ──> receiver ──> replica of input buffer and decoder ──> clock tree     │
+ D[5:0] Gray ──> decoder ──10 pairs──> 10 CML flip-flops and drivers ──> 10 switch pairs ──> OUTP/OUTN ── 50R on chip + 50R||0.3pF bench
+ (CMOS)          (static CMOS)          ^ (CMOS clock)                   ^ tail of each cell
+ CLKP/N ──> receiver ──> replica of input buffer and decoder ──> clock tree                 │
  IREF 100uA ──> bias ──> VBN, VBC, VBT ──> unit array: 7 MSB cells (trim, sign unit), LSB cells 4/2/1, reference cell
                                        │ MSB cell k via its cal cascode        │ reference cell
                                     SENSE ── 200R to VDD                    SENSEREF ── 200R to VDD
@@ -24,30 +26,32 @@ trimmed against an eight-unit reference cell by a comparator and a binary search
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
-models. The runs are the sign-off command's own: `signoff run signoff/odec.toml` of the first commit, stopped
-after its convert bench ("run 1"), `signoff sim signoff/odec.toml BENCH --corner typical` of the second
-commit ("sim"), and the `signoff run` of `.ci/run` on a fresh clone of the second commit ("CI"). The last
-column says whether the row is met at that corner; a row is signed off only when it is met at all of its
-corners, and `signoff/pending` lists every row that is not.
+models. The current circuit's figures come from `signoff sim signoff/odec.toml BENCH --corner typical` on
+the committed circuits ("sim"); the figures at slow and fast, where marked "CI (first circuit)", are from
+the `.ci/run` of the first circuit (commit ca26708), before the switching cell was changed, and stand only
+until the next CI run. The last column says whether the row is met at that corner; a row is signed off
+only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 46 wrong, worst 1.45 LSB, full scale 9.88 mA | typical | run 1 | no |
-| convert | 0 wrong codes | 38 wrong, worst 1.05 LSB, full scale 10.06 mA | fast | run 1 | no |
-| convert | 0 wrong codes | no clock at the flip-flops | slow | run 1 | no |
-| sfdr | at least 34 dBc | 44.5 dBc (SNDR 36.0 dB) | typical | sim | yes |
-| glitch | at most 1 pV.s | 0.22 pV.s; 2.5 pV.s against a plain step, with the clock ripple | typical | sim | yes |
-| settling | at most 200 ps at slow | 296 ps at typical; on-chip OUTP capacitance 172 fF | typical | sim | no |
-| power | at most 80 mW | 72.3 mW | typical | sim | yes |
-| inl | at most 0.5 LSB | worst of five samples after calibration 0.136, 0.147 and 0.130 LSB (before calibration 0.185, 0.223, 0.164) | typical, slow, fast | CI | yes |
-| dnl | at most 0.5 LSB | worst of five samples after calibration 0.123, 0.139 and 0.109 LSB | typical, slow, fast | CI | yes |
-| every 4 GS/s row | | not measured: the flip-flop clock collapses | slow | CI | no |
-| every 5 GS/s stretch row | | not measured at most corners: the flip-flop clock misses edges | | CI | no |
+| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.18 LSB, full scale 9.99 mA | typical | sim | yes |
+| convert | 0 wrong codes | 0 wrong, worst 0.15 LSB, full scale 10.16 mA | fast | sim | yes |
+| convert | 0 wrong codes | not measured: the flip-flop clock misses edges | slow | sim | no |
+| sfdr | at least 34 dBc | 45.0 dBc (SNDR 36.1 dB) | typical | sim | yes |
+| glitch | at most 1 pV.s | 0.23 pV.s against the settled waveforms, 0.70 pV.s against a plain step | typical | sim | yes |
+| settling | at most 200 ps at slow | 176 ps at typical, 160 ps at fast; at slow the flip-flop clock still misses edges | typical, fast, slow | sim | no |
+| power | at most 80 mW | 78.9 mW | typical | sim | yes |
+| inl, dnl | at most 0.5 LSB | two samples after calibration: inl 0.098 and 0.138 LSB, dnl 0.056 and 0.130 LSB (before calibration inl 0.125 and 0.135 LSB); 19,570 timepoints a run | typical | sim | yes |
+| inl, dnl | at most 0.5 LSB | first circuit, five samples after calibration: inl 0.136, 0.147, 0.130 LSB, dnl 0.123, 0.139, 0.109 LSB | typical, slow, fast | CI (first circuit) | yes |
+| every 4 GS/s row | | not measured on the first circuit: the flip-flop clock collapses | slow | CI (first circuit) | no |
+| every 5 GS/s stretch row | | not measured at most corners: the flip-flop clock misses edges | | CI (first circuit) | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
-At typical the ten cells' delays from their flip-flop clock to the crossing of their switch gates lie
-between 55.7 and 58.6 ps (spread 2.9 ps), and the output carries a clock ripple of 58 mV peak to peak with
-the code held. One run of the inl bench took 19,816 timepoints and 26 minutes while sharing the machine.
+At typical a full-scale step is 0.27 LSB (rising) and 0.29 LSB (falling) from its final value at the end of
+its period, 200 ps after the flip-flop clock edge, and 0.00 LSB one period later; the output moves 0.12 LSB
+in the period before a full-scale step, and carries 17 mV of clock ripple with the code held (settle bench,
+sim). The ten cells' delays from their flip-flop clock to the crossing of their switch gates lie between 58.7
+and 65.3 ps (glitch bench, sim), the one-unit cell being the slowest.
 
 ## Use
 
