@@ -244,7 +244,7 @@ ct7_3b T7_3B VSS 10f
 * once settled nothing draws dc current from the bias line.
 xpsel1 selb1 CALSEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnsel1 selb1 CALSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpcm1 CM1 CALSEL0 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4    $ about 200 ohm, with 1 pF in the core; body on VBC
+xpcm1 CM1 CALSEL0 VBC VBC sg13_lv_pmos w=20u l=0.13u ng=4    $ wide, because 2u let the gate follow the summing node; body on VBC
 xncm1 CM1 CALSEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u    $ cascode gate settles within the settling cycle
 xpcc1 CC1 selb1 VBC VBC sg13_lv_pmos w=2u l=0.13u
 xncc1 CC1 selb1 VSS VSS sg13_lv_nmos w=1u l=0.13u

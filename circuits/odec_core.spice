@@ -115,7 +115,7 @@ xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * l=0.25u, because a short cascode let switch-node steps reach the units and left a tail on the output
 * equal devices, so the summing node sits at the same voltage in both modes. the units' current
 * moves about 0.8%/10 mV with their drain, so the cascodes must match the reference cell's one.
-* 64u keeps the summing node under 0.3 pF
+* 64u halves what the cascodes put on the summing node and the switch source
 xcm S CM n VSS sg13_lv_nmos w=64u l=0.25u ng=8
 xcc SENSE CC n VSS sg13_lv_nmos w=64u l=0.25u ng=8
 

@@ -111,7 +111,7 @@ each case. Each finding below carries its fix or its state.
      - serious
      - A switch driver after the slave latch, switches at 3.5 um a unit, cascodes halved, the master at
        full current (doc/notes/output-tail-after-steps.rst). The step is 0.27 and 0.29 LSB off at
-       typical.
+       typical (signoff sim, schematic).
      - the settle bench prints the step's error at the sampling point in each direction
        (``step_error_*``) and the move ahead of the step (``step_precursor_lsb``); convert_typical.
        Slow and fast not run yet.
@@ -124,13 +124,14 @@ each case. Each finding below carries its fix or its state.
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
-     - The switch driver keeps the slave's kick off the switch gates. 17 mV at typical.
+     - The switch driver keeps the slave's kick off the switch gates. 17 mV at typical (signoff sim,
+       schematic).
      - settle prints ``ripple_mv``.
    * - F4
      - Power at typical, 72.3 mW against 80 mW before the fixes of F1 and F2 add current.
      - moderate
      - The slave and its clock pins were made lighter and the clock leaves rescaled. 78.9 mW at typical
-       with the driver. Power by block is not printed yet.
+       with the driver (CI run of b76495d, schematic). Power by block is not printed yet.
      - power bench at typical.
    * - F5
      - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.
@@ -142,7 +143,7 @@ each case. Each finding below carries its fix or its state.
        1 GHz, so the gate followed the summing node.
      - moderate
      - 1 pF of MIM on each CM line in odec_core and a 20 um pull-up in odec_caldrv. The step is 0.00 LSB
-       off one period after it at typical.
+       off one period after it at typical (signoff sim, schematic).
      - settle (``step_error_*_next_lsb``) at typical; slow not run yet.
    * - F7
      - Trim range at slow. The 2 um sign switch drops 90 mV, steps come out at 0.084 to 0.39 LSB against

@@ -13,5 +13,5 @@ therefore open (the inl bench, clocked at 500 MHz, works there), and the clock t
 
 The switch driver made the flip-flop clock pins lighter, and the leaf drivers and trunk were scaled down with
 them to hold the power row, so the tree is no faster at the slow corner than before. The settle and convert
-benches at ss, 1.08 V and -20 C still see fewer than four rising edges at the flip-flops (signoff sim on the
-committed circuit).
+benches at ss, 1.08 V and -20 C still see fewer than four rising edges at the flip-flops (signoff sim and the CI
+run of commit b76495d, schematic).

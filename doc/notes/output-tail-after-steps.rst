@@ -86,7 +86,7 @@ design as committed:
 Attempts
 --------
 
-Each was one settle run at typical on a scratch copy (not committed). The first four were made on the first
+Each was one settle run at typical on a scratch copy (not committed), on the schematic. The first four were made on the first
 circuit: cascodes back at 64 um and 0.13 um (39 wrong codes in convert), the slave at twice the current with
 half the load (37), both together (31, full scale 2.4% low), and units twice as long at the same W/L (43).
 

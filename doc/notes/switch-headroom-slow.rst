@@ -15,6 +15,6 @@ scratch deck, not committed); with 0.25 um cascodes of twice the width it is 0.4
 
 The switches are now 3.5 um a unit (28 um for an MSB cell), because their source capacitance and the charge
 moved there at each change set the settling at the end of the period (doc/notes/output-tail-after-steps.rst).
-In a DC operating point of the core at ss, 1.08 V and -20 C, the common source sits at 0.28 V against
+In a DC operating point of bias and core at ss, 1.08 V and -20 C (scratch deck, schematic), the common source sits at 0.28 V against
 0.33 V at 5.25 um a unit, so the MSB cascode keeps 0.107 V, and the unit drains sit 37 mV below the
 reference cell's (24 mV before). Full scale is 9.88 mA there in the same operating point.

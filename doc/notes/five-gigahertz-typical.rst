@@ -1,0 +1,12 @@
+Wrong words at 5 GS/s, typical
+==============================
+
+On the circuit with the switch driver, the 5 GS/s stretch rows fail at typical while the fast corner passes.
+In the CI run of commit b76495d (schematic) convert at 5 GS/s read all 64 codes wrong at typical, with full
+scale 3.85 mA and the output moving to a different wrong level every period, against 0 wrong codes and a
+worst error of 0.41 LSB at fast. sfdr at 5 GS/s reported the outputs as exchanged and glitch found no
+crossing of cell 1's switch gates after the edge, both at typical. The flip-flop clock has every edge there,
+so the flip-flops most likely latch mixed words, the decoder spread (70 ps at typical on the first circuit)
+and the launch time of the benches (169 ps, set for 4 GS/s at the old clock level) leaving no window in a
+200 ps period. This was not confirmed with the decoder bench, which was not run on this circuit. The rows
+are stretch rows and gate nothing.

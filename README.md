@@ -26,25 +26,24 @@ eight-unit reference cell by a comparator and a binary search in logic.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
-models. The current circuit's figures come from `signoff sim signoff/odec.toml BENCH --corner typical` on
-the committed circuits ("sim"); the figures at slow and fast, where marked "CI (first circuit)", are from
-the `.ci/run` of the first circuit (commit ca26708), before the switching cell was changed, and stand only
-until the next CI run. The last column says whether the row is met at that corner; a row is signed off
-only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
+models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
+`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The last column says whether
+the row is met at that corner; a row is signed off only when it is met at all of its corners, and
+`signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.18 LSB, full scale 9.99 mA | typical | sim | yes |
-| convert | 0 wrong codes | 0 wrong, worst 0.15 LSB, full scale 10.16 mA | fast | sim | yes |
-| convert | 0 wrong codes | not measured: the flip-flop clock misses edges | slow | sim | no |
-| sfdr | at least 34 dBc | 45.0 dBc (SNDR 36.1 dB) | typical | sim | yes |
-| glitch | at most 1 pV.s | 0.23 pV.s against the settled waveforms, 0.70 pV.s against a plain step | typical | sim | yes |
-| settling | at most 200 ps at slow | 176 ps at typical, 160 ps at fast; at slow the flip-flop clock still misses edges | typical, fast, slow | sim | no |
-| power | at most 80 mW | 78.9 mW | typical | sim | yes |
-| inl, dnl | at most 0.5 LSB | two samples after calibration: inl 0.098 and 0.138 LSB, dnl 0.056 and 0.130 LSB (before calibration inl 0.125 and 0.135 LSB); 19,570 timepoints a run | typical | sim | yes |
-| inl, dnl | at most 0.5 LSB | first circuit, five samples after calibration: inl 0.136, 0.147, 0.130 LSB, dnl 0.123, 0.139, 0.109 LSB | typical, slow, fast | CI (first circuit) | yes |
-| every 4 GS/s row | | not measured on the first circuit: the flip-flop clock collapses | slow | CI (first circuit) | no |
-| every 5 GS/s stretch row | | not measured at most corners: the flip-flop clock misses edges | | CI (first circuit) | no |
+| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.18 LSB, full scale 9.99 mA | typical | CI | yes |
+| convert | 0 wrong codes | 0 wrong, worst 0.15 LSB, full scale 10.16 mA | fast | CI | yes |
+| convert | 0 wrong codes | not measured: the flip-flop clock misses edges | slow | CI | no |
+| sfdr | at least 34 dBc | 45.0 and 45.4 dBc (SNDR 36.1 dB at typical) | typical, fast | CI | yes |
+| glitch | at most 1 pV.s | 0.23 and 0.23 pV.s against the settled waveforms (0.70 pV.s against a plain step at typical, sim) | typical, fast | CI | yes |
+| sfdr, glitch | | not measured: the flip-flop clock misses edges | slow | CI | no |
+| settling | at most 200 ps at slow | not measured at slow, where the flip-flop clock misses edges; 176 ps at typical and 160 ps at fast | slow; typical, fast | CI; sim | no |
+| power | at most 80 mW | 78.9 mW | typical | CI | yes |
+| inl | at most 0.5 LSB | after calibration 0.039 to 0.142 LSB over five samples at each corner (before calibration 0.095 to 0.283 LSB) | typical, slow, fast | CI | yes |
+| dnl | at most 0.5 LSB | after calibration 0.051 to 0.155 LSB over the same samples | typical, slow, fast | CI | yes |
+| every 5 GS/s stretch row | | convert 0 wrong at fast (worst 0.41 LSB) but all 64 wrong at typical (doc/notes/five-gigahertz-typical.rst); slow not measured; power 74.5 mW | | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
 At typical a full-scale step is 0.27 LSB (rising) and 0.29 LSB (falling) from its final value at the end of
@@ -63,8 +62,8 @@ PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOF
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages
 it needs from PyPI (pytest, numpy, matplotlib) and the Debian packages make, g++ and python3-venv.
 
-The CI run of the second commit (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,906 s, of which the
-fifteen inl runs take most, against the 30-minute aim. It ended `SIGNOFF OPEN`.
+The CI run of commit b76495d (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,868 s, of which the
+fifteen inl runs (about 19,600 timepoints each) take most, against the 30-minute aim. It ended `SIGNOFF OPEN`.
 
 Other targets: `make decoder` prints the decoder and replica latency at each corner, and `make launch` repeats
 convert at every corner with the data launch moved 30 ps either way.
