@@ -81,19 +81,19 @@ xu7 n VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 
 * sign unit, to VDD when T3 is set
 xu8 sign VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xs3n n T3B sign VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xs3v VDD T3 sign VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs3n n T3B sign VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xs3v VDD T3 sign VSS sg13_lv_nmos w=10u l=0.13u ng=4
 
 * trim sources of 4/8, 2/8 and 1/8 unit at unit length
 xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1
-xs2n n T2 trim2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs2v VDD T2B trim2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2n n T2 trim2 VSS sg13_lv_nmos w=5u l=0.13u ng=2
+xs2v VDD T2B trim2 VSS sg13_lv_nmos w=5u l=0.13u ng=2
 xt1 trim1 VBN VSS VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
-xs1n n T1 trim1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs1v VDD T1B trim1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs1n n T1 trim1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xs1v VDD T1B trim1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xt0 trim0 VBN VSS VSS sg13_lv_nmos w=1.25u l=0.3u ng=1
-xs0n n T0 trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs0n n T0 trim0 VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
+xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1.25u l=0.13u ng=1
 
 * main and cal cascodes
 * l=0.25u, because a short cascode let switch-node steps reach the units and left a tail on the output

@@ -3,16 +3,16 @@ import klayout.db as db
 
 # sizes in um: (width, length, fingers)
 UNIT = (10.0, 0.3, 2)
-SWITCH_PAIR = {"m": (42.0, 0.13, 16), "l2": (21.0, 0.13, 8), "l1": (10.5, 0.13, 4), "l0": (5.25, 0.13, 2)}
-MAIN_CASCODE = (128.0, 0.25, 16)
-CAL_CASCODE = (128.0, 0.25, 16)
-REF_CASCODE = (128.0, 0.25, 16)
-BINARY_CASCODE = {"l2": (64.0, 0.25, 8), "l1": (32.0, 0.25, 4), "l0": (16.0, 0.25, 2)}
-SIGN_SWITCH = (2.0, 0.13, 1)
-TRIM_SWITCH = {2: (1.0, 0.13, 1), 1: (1.0, 0.13, 1), 0: (1.0, 0.13, 1)}
+SWITCH_PAIR = {"m": (28.0, 0.13, 16), "l2": (14.0, 0.13, 8), "l1": (7.0, 0.13, 4), "l0": (3.5, 0.13, 2)}
+MAIN_CASCODE = (64.0, 0.25, 8)
+CAL_CASCODE = (64.0, 0.25, 8)
+REF_CASCODE = (64.0, 0.25, 8)
+BINARY_CASCODE = {"l2": (32.0, 0.25, 4), "l1": (16.0, 0.25, 2), "l0": (8.0, 0.25, 1)}
+SIGN_SWITCH = (10.0, 0.13, 4)
+TRIM_SWITCH = {2: (5.0, 0.13, 2), 1: (2.5, 0.13, 1), 0: (1.25, 0.13, 1)}
 TRIM_SOURCE = {2: (5.0, 0.3), 1: (2.5, 0.3), 0: (1.25, 0.3)}
 # MIM decoupling capacitor on each CM line, (width, length) of the MIM, or None
-CM_DECAP = None
+CM_DECAP = (25.8, 25.8)
 
 OUTPUT = "build/layout/odec_core.gds"
 
@@ -228,22 +228,15 @@ def draw_group(canvas):
     canvas.box(M2, main.width, y_a + 0.4, cal_x, y_a + joint)
     height = y_a + max(main.finger, cal.finger) + 0.18
 
-    # decoupling capacitor over the group: top plate to CM beside the main cascode, bottom plate to VSS
+    # CM riser to TopMetal1 beside the main cascode, for the decoupling capacitor
     if CM_DECAP:
-        mim_width, mim_length = CM_DECAP
-        assert mim_length <= height - 0.8, "the capacitor is taller than its group"
         x_cm, y_cm = -0.3, y_a - 0.29
         canvas.box(M1, -0.5, y_a - 0.40, main.gate(0) - 0.13, y_a - 0.18)
         canvas.stack(M1, M5, x_cm, y_cm)
         canvas.box(M5, x_cm - 0.35, y_cm - 0.35, x_cm + 0.35, y_cm + 1.35)
         canvas.centred("TopVia1", x_cm, y_cm + 0.9, 0.42, 0.42)
-        x_mim, y_mim = 0.9, y_cm + 0.9 - mim_length / 2
-        y_mim = min(max(y_mim, 0.4), height - 0.4 - mim_length)
-        canvas.box("TopMetal1", x_cm - 0.84, y_cm + 0.06, x_mim + 1.4, y_cm + 1.74)
-        pcell = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{mim_width:g}u", "l": f"{mim_length:g}u"})
-        instance = canvas.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x_mim), snap(y_mim))))
-        instance.set_property(1, "xcd")
-        points["reach"] = x_mim + mim_width + 0.6
+        canvas.centred("TopMetal1", x_cm, y_cm + 0.9, 1.68, 1.68)
+        points["CM"] = (x_cm, y_cm + 0.9)
 
     # summing node down to its rail between the cascodes
     jumper = main.width + 0.5
@@ -275,9 +268,6 @@ def draw_group(canvas):
         canvas.stack(lower, M4, inner, y)
         canvas.box(M4, inner, y - 0.2, width, y + 0.2)
         points[net] = (width, y)
-    if CM_DECAP:
-        canvas.via(M4, inner, rail["VSS"])
-        canvas.box(M5, 0.9, rail["VSS"] - 0.2, inner + 0.2, rail["VSS"] + 0.2)
     points["height"] = height
     return points
 
@@ -382,6 +372,44 @@ def unit_members():
     return members
 
 
+def draw_decaps(canvas, group, group_trans, mirror_x):
+    """One MIM per MSB cell beside its group, in two rows of two on the left and the same less one on the right.
+
+    Cells 4 and 3 share the lower row and cells 2 and 1 the upper one, the lower of each pair on the outer column.
+    Cells 5 to 7 take the places of 1 to 3 mirrored. Every top plate is reached on TopMetal1 from the CM riser.
+    """
+    width, length = CM_DECAP
+    pad = {k: group_trans[k] * db.DPoint(*group["CM"]) for k in range(1, 5)}
+    vss = {k: (group_trans[k] * db.DPoint(*group["VSS"])).y for k in range(1, 5)}
+    rows = {}
+    for low, high in ((4, 3), (2, 1)):
+        y0 = snap((pad[low].y + pad[high].y) / 2 - length / 2)
+        assert pad[high].y + 1.14 <= y0 + length and pad[low].y - 1.14 >= y0, "the CM risers of a row do not both reach its capacitors"
+        rows[low] = rows[high] = y0
+    for k in range(1, 8):
+        left = k if k <= 4 else k - 4
+        outer = left % 2 == 0
+        px, py, y0 = pad[left].x, pad[left].y, rows[left]
+        # left-side extents, mirrored for cells 5 to 7
+        x0 = px - 2.3 - width if outer else px + 2.3
+        reach = (x0 + width - 1.3, px + 0.84) if outer else (px - 0.84, x0 + 1.3)
+        flip = (lambda x: x) if k <= 4 else mirror_x
+        mim_x = min(flip(x0), flip(x0 + width))
+        pcell = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+        instance = canvas.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(mim_x), snap(y0))))
+        instance.set_property(1, f"xm{k}.xdcm")
+        canvas.box("TopMetal1", flip(reach[0]), py - 0.84, flip(reach[1]), py + 0.84)
+        if outer:
+            # bottom plate joined to the inner one of the row, below the CM risers
+            canvas.box(M5, flip(x0 + width + 0.6), y0 - 0.6, flip(px + 1.7), y0 + 1.2)
+        else:
+            # bottom plate down to the group's VSS connector beyond the MIM
+            via_x = x0 + width + 1.3
+            y = vss[left]
+            assert y0 < y < y0 + length, "no VSS connector under the capacitor"
+            canvas.box(M5, flip(x0 + width), y - 0.4, flip(via_x + 0.4), y + 0.4)
+            canvas.via(M4, flip(via_x), y)
+
 def build():
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's SG13_dev PCell library is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
@@ -416,7 +444,6 @@ def build():
     group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
                for k in range(1, 8)}
     left_origin = -3.6 - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
-    assert left_origin + group.get("reach", 0.0) < centre_x - 1.0, "the decoupling capacitors of both sides meet"
     column_bottom = min(group_y.values())
     lane = {"left": {}, "right": {}}
     for index, net in enumerate(["S1", "S2", "S3", "S4", "SENSE", "VDD"]):
@@ -424,6 +451,7 @@ def build():
     for index, net in enumerate(["S5", "S6", "S7", "SENSE", "VDD"]):
         lane["right"][net] = mirror_x(left_origin - GROUP_OUTER - 0.6 - 0.8 * index)
     riser_span = {(side, net): [] for side in lane for net in lane[side]}
+    group_trans = {}
 
     for k in range(1, 8):
         side = "left" if k <= 4 else "right"
@@ -434,6 +462,7 @@ def build():
             trans = db.DTrans(db.DTrans.M90, snap(mirror_x(left_origin)), snap(y0))
         instance = top.insert(db.DCellInstArray(group_cell.cell_index(), trans))
         instance.set_property(1, f"xm{k}")
+        group_trans[k] = trans
         place = lambda point: trans * db.DPoint(*point)
         for layer, name, x, y in group["labels"]:
             text = {"CM": f"CM{k}", "CC": f"CC{k}"}.get(name, f"T{k}_{name[1:]}")
@@ -550,6 +579,8 @@ def build():
         source = centre_lines.get(net, trunk_x["nr"])
         up_x, up_y = spots[net]
         canvas.box(M4, source, band[net] - 0.2, up_x, band[net] + 0.2)
+        if abs(source - up_x) < 1.0:
+            canvas.box(M3, min(source, up_x) - 0.2, band[net] - 0.2, max(source, up_x) + 0.2, band[net] + 0.2)
         canvas.via(M3, up_x, band[net])
         canvas.box(M3, up_x - 0.2, band[net], up_x + 0.2, up_y)
         canvas.via(M2, up_x, up_y)
@@ -631,6 +662,9 @@ def build():
     for net, (y0, y1) in (("OUTP", PAIR_OUTP), ("OUTN", PAIR_OUTN)):
         canvas.box(M4, row_left, switch_y + y0, row_right, switch_y + y1)
         labels.append((M4, net, centre_x, switch_y + (y0 + y1) / 2))
+
+    if CM_DECAP:
+        draw_decaps(canvas, group, group_trans, mirror_x)
 
     for layer, text, x, y in labels:
         canvas.label(layer, text, x, y)
