@@ -19,8 +19,10 @@ OUTPUT = "build/layout/odec_core.gds"
 # unit array: 11 by 10 slots, the outer ring dummies
 PITCH_X, PITCH_Y = 2.0, 5.8
 COLUMNS, ROWS = 11, 10
-TRACK_Y = [0.4 + 0.6 * t for t in range(8)]
-TRUNK_PITCH = 1.0
+# supply tracks at the ends of the unit, the six drain tracks spread evenly between them
+TRACK_Y = [0.3] + [round(0.98 + 3.24 * t / 5, 3) for t in range(6)] + [4.9]
+TRUNK_PITCH = 1.4
+FIRST_TRUNK = -4.4
 
 # quarter of the array, top row first; every cell has two units in it and is mirrored into the others
 QUARTER = [
@@ -37,7 +39,8 @@ GRID = 0.005
 M1, M2, M3, M4, M5 = "M1", "M2", "M3", "M4", "M5"
 LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0),
           "Via3": (49, 0), M4: (50, 0), "Via4": (66, 0), M5: (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+TM1 = "TopMetal1"
+LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), TM1: (126, 25)}
 METALS = [M1, M2, M3, M4, M5]
 CUTS = {M1: "Via1", M2: "Via2", M3: "Via3", M4: "Via4"}
 
@@ -65,6 +68,9 @@ class Mos:
 
     def gate(self, index):
         return 0.34 + index * self.pitch + self.l / 2
+
+
+TRIMMED = {}
 
 
 class Canvas:
@@ -111,12 +117,37 @@ class Canvas:
         for index in range(count):
             self.centred("Via1", x, start + index * 0.41, 0.19, 0.19)
 
-    def mos(self, device, x, y, name, mirror=False):
+    def mos(self, device, x, y, name, mirror=False, contacts=None):
         pcell = self.layout.create_cell("nmos", "SG13_dev", device.params())
+        if contacts:
+            pcell = self.trimmed(pcell, device, contacts)
         trans = db.DTrans(db.DTrans.M90, snap(x + device.width), snap(y)) if mirror else db.DTrans(snap(x), snap(y))
         instance = self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
         instance.set_property(1, name)
         return instance
+
+    def trimmed(self, pcell, device, contacts):
+        """A copy of the PCell whose source and drain contacts only reach the spans given for each strip.
+
+        Sources contacted low and drains high keep their Metal1 strips from running side by side over the
+        whole finger, which is most of the coupling between the two nodes.
+        """
+        key = (pcell.cell_index(), tuple(tuple(contacts(index)) for index in range(device.ng + 1)))
+        if key in TRIMMED:
+            return self.layout.cell(TRIMMED[key])
+        cell = self.layout.create_cell(f"nmos_{device.w:g}_{device.l:g}_{device.ng}_{len(TRIMMED)}")
+        cell.copy_shapes(pcell)
+        keep = db.Region()
+        for index in range(device.ng + 1):
+            for y0, y1 in contacts(index):
+                keep.insert(db.DBox(device.strip(index) - 0.2, y0, device.strip(index) + 0.2, y1).to_itype(self.layout.dbu))
+        metal = (self.layout.layer(8, 0), self.layout.layer(8, 2))
+        for layer in metal + (self.layout.layer(*LAYERS["Cont"]),):
+            region = db.Region(cell.shapes(layer))
+            cell.shapes(layer).clear()
+            cell.shapes(layer).insert(region & keep if layer in metal else region.inside(keep))
+        TRIMMED[key] = cell.cell_index()
+        return cell
 
     def gate_line(self, device, x, y):
         """Poly bar under all gates, a contact under each, and the Metal1 line over the contacts."""
@@ -132,10 +163,18 @@ class Canvas:
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x), snap(y))))
 
 
+def split_contacts(device, odd_low):
+    """Contacts of one node on the lower part of every finger and of the other on the upper part."""
+    low, high = [(0.0, snap(device.finger * 0.45))], [(snap(device.finger * 0.55), device.finger)]
+    return lambda index: low if (index % 2 == 1) == odd_low else high
+
+
 # unit slot: the device, its gate contact and its sources on the supply tracks
 def draw_unit(canvas, dummy=False):
     device = Mos(*UNIT)
-    canvas.mos(device, 0, 0, "unit")
+    # the drain is contacted between the supply tracks and the sources at both ends; dummies keep every contact
+    contacts = None if dummy else lambda index: [(0.7, 4.5)] if index % 2 else [(0.0, 0.5), (4.45, device.finger)]
+    canvas.mos(device, 0, 0, "unit", contacts=contacts)
     centre = canvas.gate_line(device, 0, 0)
     if dummy:
         canvas.box(M1, device.strip(0) - 0.08, -0.40, centre - 0.43, -0.18)
@@ -173,6 +212,7 @@ def draw_group(canvas):
     tallest_trim = max(device.finger for _, _, device in trims)
     row_b = snap(vbn_low + 1.3 + max(tallest_trim, *(device.finger for *_, device in switches)))
     rail = {name: row_b + 0.6 * (index + 1) for index, name in enumerate(RAIL_ORDER)}
+    rail["n"] += 0.6
     y_a = rail["n"] + 1.0
     main, cal = Mos(*MAIN_CASCODE), Mos(*CAL_CASCODE)
     cal_x = main.width + 1.0
@@ -216,7 +256,7 @@ def draw_group(canvas):
     # cascodes
     for device, x, name, gate in ((main, 0.0, "xcm", "CM"), (cal, cal_x, "xcc", "CC")):
         source, drain = straps(device.finger)
-        canvas.mos(device, x, y_a, name)
+        canvas.mos(device, x, y_a, name, contacts=split_contacts(device, odd_low=True))
         centre = canvas.gate_line(device, x, y_a)
         points["labels"].append((M1, gate, centre, y_a - 0.29))
         for index in range(device.ng + 1):
@@ -282,7 +322,7 @@ def draw_binary_group(canvas, x0, y0):
     gates = []
     for name, size, source, drain in devices:
         device = Mos(*size)
-        canvas.mos(device, x, y_a, name)
+        canvas.mos(device, x, y_a, name, contacts=split_contacts(device, odd_low=True))
         canvas.gate_line(device, x, y_a)
         gates += [x + device.gate(0), x + device.gate(device.ng - 1)]
         source_strap, drain_strap = straps(device.finger)
@@ -302,7 +342,8 @@ def draw_binary_group(canvas, x0, y0):
 
 
 # switch pair: halves of the OUTP switch on either side of the OUTN switch
-PAIR_OUTP, PAIR_OUTN = (4.0, 8.0), (10.5, 14.5)
+# the output buses are on TopMetal1, far above the substrate and the OUTN stubs that pass under OUTP
+PAIR_OUTP, PAIR_OUTN = (2.6, 5.0), (11.0, 13.4)
 
 
 def draw_pair(canvas, size):
@@ -316,7 +357,7 @@ def draw_pair(canvas, size):
     x = 0.0
     centres = {}
     for name, device, mirror in parts:
-        canvas.mos(device, x, 0, name, mirror)
+        canvas.mos(device, x, 0, name, mirror, contacts=split_contacts(device, odd_low=False))
         centre = canvas.gate_line(device, x, 0)
         for index in range(device.ng + 1):
             order = device.ng - index if mirror else index
@@ -327,9 +368,14 @@ def draw_pair(canvas, size):
         stubs = max(1, round(device.width / 4))
         for stub in range(stubs):
             stub_x = x + device.width * (stub + 0.5) / stubs
-            canvas.box(M3, stub_x - 0.3, drain[0], stub_x + 0.3, bus[1] - 0.2)
+            riser = (bus[0] + bus[1]) / 2
+            canvas.box(M3, stub_x - 0.3, drain[0], stub_x + 0.3, riser + 0.4)
             canvas.via_array(M2, stub_x - 0.3, drain[0], stub_x + 0.3, drain[1])
-            canvas.via_array(M3, stub_x - 0.3, bus[0] + 0.2, stub_x + 0.3, bus[1] - 0.2)
+            canvas.box(M4, stub_x - 0.3, riser - 0.4, stub_x + 0.3, riser + 0.4)
+            canvas.via_array(M3, stub_x - 0.3, riser - 0.4, stub_x + 0.3, riser + 0.4)
+            canvas.box(M5, stub_x - 0.36, riser - 0.4, stub_x + 0.36, riser + 0.4)
+            canvas.via_array(M4, stub_x - 0.3, riser - 0.4, stub_x + 0.3, riser + 0.4)
+            canvas.centred("TopVia1", stub_x, riser, 0.42, 0.42)
         rail = -1.45 if name == "xsn" else -0.85
         canvas.box(M1, centre - 0.15, rail - 0.2, centre + 0.15, -0.18)
         canvas.centred("Via1", centre, rail, 0.19, 0.19)
@@ -427,8 +473,8 @@ def build():
     array_top = ROWS * PITCH_Y
     left_nets = ["n1", "n2", "n3", "n4", "sign1", "sign2", "sign3", "sign4"]
     right_nets = ["n5", "n6", "n7", "nr", "sign5", "sign6", "sign7"]
-    trunk_x = {net: -3.6 - TRUNK_PITCH * index for index, net in enumerate(left_nets)}
-    trunk_x |= {net: mirror_x(-3.6 - TRUNK_PITCH * index) for index, net in enumerate(right_nets)}
+    trunk_x = {net: FIRST_TRUNK - TRUNK_PITCH * index for index, net in enumerate(left_nets)}
+    trunk_x |= {net: mirror_x(FIRST_TRUNK - TRUNK_PITCH * index) for index, net in enumerate(right_nets)}
     vss_trunk = [(-2.0, -0.6), (mirror_x(-0.6), mirror_x(-2.0))]
     vbn_trunk = [-2.8, mirror_x(-2.8)]
     channel_ptap = [(-1.8, -0.8), (mirror_x(-0.8), mirror_x(-1.8))]
@@ -443,7 +489,7 @@ def build():
     column_top = binary_y + 1.0 + max(Mos(*size).finger for size in [REF_CASCODE, *BINARY_CASCODE.values()]) + 0.18
     group_y = {k: (column_top - group["height"] - group_pitch * (k - 1) if k <= 4 else column_top - group["height"] - group_pitch * (k - 5))
                for k in range(1, 8)}
-    left_origin = -3.6 - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
+    left_origin = FIRST_TRUNK - TRUNK_PITCH * (len(left_nets) - 1) - 1.0 - group["width"]
     column_bottom = min(group_y.values())
     lane = {"left": {}, "right": {}}
     for index, net in enumerate(["S1", "S2", "S3", "S4", "SENSE", "VDD"]):
@@ -541,14 +587,16 @@ def build():
             elif net.startswith("sign"):
                 order[net] = 2
         for net in sorted(n for n in tracks if n not in order):
+            # the track next to the supply alternates between the two cells of a side from row to row
             pool = [1, 3] if net in left_nets else [4, 6]
+            pool = pool if j % 2 else pool[::-1]
             order[net] = next(t for t in pool if t not in order.values())
         for net, xs in tracks.items():
             ty = y + TRACK_Y[order[net]]
             for drain_x in xs:
                 canvas.strip_vias(drain_x, ty - 0.145, ty + 0.145)
             target = centre_lines[net] if net in centre_lines else trunk_x[net]
-            canvas.box(M2, min(xs + [target]) - 0.15, ty - 0.12, max(xs + [target]) + 0.15, ty + 0.12)
+            canvas.box(M2, min(xs + [target]) - 0.15, ty - 0.1, max(xs + [target]) + 0.15, ty + 0.1)
             canvas.via(M2, target, ty)
             (centre_span if net in centre_lines else trunk_span)[net].append(ty)
 
@@ -569,7 +617,12 @@ def build():
     spots, binary_labels = draw_binary_group(canvas, 0.03, binary_y)
     labels += binary_labels
     # the reference line crosses the right channel, so it takes the gap between group 5's connectors
-    band = {"nl2": array_top + 0.5, "nr": array_top + 1.2, "nl1": array_top + 1.9, "nl0": array_top + 2.6}
+    crossing = sorted((group_trans[5] * db.DPoint(*group[net])).y for net in ("n", "sign", "VSS", "VBN"))
+    gap = next((low, high) for low, high in zip(crossing, crossing[1:]) if high - low >= 1.4 and high > array_top + 0.9)
+    band = {"nr": snap(max((gap[0] + gap[1]) / 2, array_top + 0.5))}
+    assert band["nr"] - 0.2 >= gap[0] + 0.2 + 0.21 and band["nr"] + 0.2 <= gap[1] - 0.2 - 0.21, "the reference line meets a connector of group 5"
+    band |= {net: band["nr"] + 0.7 * (index + 1) for index, net in enumerate(["nl2", "nl1", "nl0"])}
+    assert band["nl0"] + 0.5 < binary_y + 0.5, "the band reaches the binary cascodes"
     for net, line_x in centre_lines.items():
         canvas.box(M3, line_x - 0.15, min(centre_span[net]) - 0.2, line_x + 0.15, band[net])
         canvas.via(M3, line_x, band[net])
@@ -660,8 +713,8 @@ def build():
     for x0, x1 in vss_trunk:
         canvas.stack(M1, M3, (x0 + x1) / 2, switch_ptap)
     for net, (y0, y1) in (("OUTP", PAIR_OUTP), ("OUTN", PAIR_OUTN)):
-        canvas.box(M4, row_left, switch_y + y0, row_right, switch_y + y1)
-        labels.append((M4, net, centre_x, switch_y + (y0 + y1) / 2))
+        canvas.box(TM1, row_left, switch_y + y0, row_right, switch_y + y1)
+        labels.append((TM1, net, centre_x, switch_y + (y0 + y1) / 2))
 
     if CM_DECAP:
         draw_decaps(canvas, group, group_trans, mirror_x)
