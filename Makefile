@@ -8,7 +8,7 @@ STIMULI := $(addprefix benches/stim_,$(addsuffix .inc,convert glitch settle tone
 LAYOUT := build/layout/odec_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: $(COSIM) $(STIMULI)
+all: $(COSIM) $(STIMULI) $(LAYOUT)
 	signoff sim signoff/odec.toml convert --corner typical
 
 # the stock verilator shim shifts an int, which drops output bits 32 and up,

@@ -13,6 +13,8 @@ import klayout.db as db
 TOLERANCE = 0.005  # um, one grid step, for halves snapped to the grid
 ACTIVE = (1, 0)
 UNIT = re.compile(r"^(xm\d|xru|xl\du)(?:\.xu)?\d+$")
+# what odec_core holds: units of each cell, groups with trim sources, switch pairs
+EXPECTED = {"units": {**{f"xm{k}": 8 for k in range(1, 8)}, "xru": 8, "xl2u": 4, "xl1u": 2, "xl0u": 1}, "trims": 7, "pairs": 10}
 
 
 def placements(path):
@@ -59,12 +61,16 @@ def unit_groups(found):
     return groups, slots
 
 
-def check(found):
-    """Lines that say what is off centre; empty when every group is centred."""
+def check(found, expected=EXPECTED):
+    """Lines that say what is off centre or missing; empty when every group is there and centred."""
     failures = []
     groups, slots = unit_groups(found)
     if not groups:
         return ["no unit of the array is named in the layout"]
+    for name in sorted(set(groups) | set(expected["units"])):
+        if len(groups.get(name, [])) != expected["units"].get(name, 0):
+            failures.append(f"units of {name}: {len(groups.get(name, []))} found, {expected['units'].get(name, 0)} expected")
+    groups = {name: points for name, points in groups.items() if name in expected["units"]}
     xs, ys = sorted({round(p.x, 3) for p in slots}), sorted({round(p.y, 3) for p in slots})
     centre = db.DPoint((xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2)
     row_pitch = min(b - a for a, b in zip(ys, ys[1:]))
@@ -96,8 +102,8 @@ def check(found):
             offset = mean(points) - common
             if len(points) != 2 or offset.length() > TOLERANCE:
                 failures.append(f"trim source {parent}/{weight}: {len(points)} halves, centroid {offset.x:+.3f}, {offset.y:+.3f} um from the common centre")
-    if not trims:
-        failures.append("no trim source is named in the layout")
+    if len(trims) != expected["trims"]:
+        failures.append(f"trim sources in {len(trims)} groups, {expected['trims']} expected")
 
     # switch pairs: both halves on the pair's axis
     for parent, halves in sorted(pairs.items()):
@@ -107,13 +113,18 @@ def check(found):
         offset = mean(halves["OUTP"]) - mean(halves["OUTN"])
         if offset.length() > TOLERANCE:
             failures.append(f"switch pair {parent}: OUTP half {offset.x:+.3f}, {offset.y:+.3f} um from the OUTN half")
-    if not pairs:
-        failures.append("no switch pair is named in the layout")
+    if len(pairs) != expected["pairs"]:
+        failures.append(f"{len(pairs)} switch pairs, {expected['pairs']} expected")
     return failures
 
 
 def main(path="build/layout/odec_core.gds"):
-    failures = check(placements(path))
+    try:
+        found = placements(path)
+    except (RuntimeError, OSError) as error:
+        print(f"centroids of {path}: cannot read the layout: {error}")
+        return 2
+    failures = check(found)
     for line in failures:
         print(line)
     print(f"centroids of {path}: " + ("off centre" if failures else "every matched group centred"))

@@ -19,7 +19,10 @@ def place(parent, child, x, y, name):
     instance.set_property(1, name)
 
 
-def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0):
+SMALL = {"units": {"xm1": 2, "xm2": 2, "xl0u": 1}, "trims": 1, "pairs": 1}
+
+
+def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0, pair=True):
     """A 3 by 2 array of two cells and a dummy ring, one switch pair and one trim group."""
     layout = db.Layout()
     top = layout.create_cell("top")
@@ -29,12 +32,13 @@ def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0):
         for row in range(-1, 3):
             name = units.get((column, row), f"dummy.{column}.{row}")
             place(top, unit, 2.0 * column, 3.0 * row, name)
-    pair = layout.create_cell("pair")
-    half, full = device(layout, "half", 2.0, 1.0), device(layout, "full", 4.0, 1.0)
-    place(pair, half, 0.0, 0.0, "xsp_a")
-    place(pair, full, 2.5, 0.0, "xsn")
-    place(pair, half, 7.0 + pair_shift, 0.0, "xsp_b")
-    place(top, pair, 0.0, 20.0, "pair1")
+    if pair:
+        cell = layout.create_cell("pair")
+        half, full = device(layout, "half", 2.0, 1.0), device(layout, "full", 4.0, 1.0)
+        place(cell, half, 0.0, 0.0, "xsp_a")
+        place(cell, full, 2.5, 0.0, "xsn")
+        place(cell, half, 7.0 + pair_shift, 0.0, "xsp_b")
+        place(top, cell, 0.0, 20.0, "pair1")
     group = layout.create_cell("group")
     for weight, height in ((2, 2.0), (1, 1.0), (0, 0.5)):
         trim = device(layout, f"trim{weight}", 1.0, height)
@@ -47,30 +51,54 @@ def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0):
 
 
 def test_small_core_is_centred(tmp_path):
-    assert centroid.check(small_core(tmp_path)) == []
+    assert centroid.check(small_core(tmp_path), SMALL) == []
 
 
 def test_exchanged_units_are_caught(tmp_path):
     units = {(0, 0): "xm2.xu1", (2, 1): "xm1.xu2", (2, 0): "xm1.xu1", (0, 1): "xm2.xu2", (1, 0): "xl0u1"}
-    failures = centroid.check(small_core(tmp_path, units))
+    failures = centroid.check(small_core(tmp_path, units), SMALL)
     assert any("units of xm1" in line for line in failures)
     assert any("units of xm2" in line for line in failures)
 
 
 def test_single_unit_off_the_centre_column_is_caught(tmp_path):
     units = {(0, 0): "xm1.xu1", (2, 1): "xm1.xu2", (2, 0): "xm2.xu1", (0, 1): "xm2.xu2", (0, 2): "xl0u1"}
-    failures = centroid.check(small_core(tmp_path, units))
+    failures = centroid.check(small_core(tmp_path, units), SMALL)
     assert failures == ["units of xl0u: centroid -2.000, +4.500 um from the array centre"]
 
 
 def test_moved_pair_half_is_caught(tmp_path):
-    failures = centroid.check(small_core(tmp_path, pair_shift=0.4))
+    failures = centroid.check(small_core(tmp_path, pair_shift=0.4), SMALL)
     assert failures == ["switch pair pair1: OUTP half +0.200, +0.000 um from the OUTN half"]
 
 
 def test_moved_trim_half_is_caught(tmp_path):
-    failures = centroid.check(small_core(tmp_path, trim_shift=0.2))
+    failures = centroid.check(small_core(tmp_path, trim_shift=0.2), SMALL)
     assert any(line.startswith("trim source xm1/xt1: 2 halves, centroid +0.067") for line in failures)
+
+
+def test_known_offset_of_a_moved_unit(tmp_path):
+    units = {(0, 0): "xm1.xu1", (2, 1): "xm1.xu2", (2, 0): "xm2.xu1", (0, 1): "xm2.xu2", (1, 0): "xl0u1"}
+    units[(3, 1)] = units.pop((2, 1))
+    failures = centroid.check(small_core(tmp_path, units), SMALL)
+    assert failures == ["units of xm1: centroid +1.000, +0.000 um from the array centre"]
+
+
+def test_missing_cell_is_caught(tmp_path):
+    units = {(0, 0): "xm1.xu1", (2, 1): "xm1.xu2", (1, 0): "xl0u1"}
+    assert centroid.check(small_core(tmp_path, units), SMALL) == ["units of xm2: 0 found, 2 expected"]
+
+
+def test_missing_switch_pair_is_caught(tmp_path):
+    assert centroid.check(small_core(tmp_path, pair=False), SMALL) == ["0 switch pairs, 1 expected"]
+
+
+def test_unreadable_layout_fails(tmp_path, capsys):
+    path = tmp_path / "broken.gds"
+    path.write_bytes(b"this is no layout")
+    assert centroid.main(str(path)) == 2
+    assert "cannot read the layout" in capsys.readouterr().out
+    assert centroid.main(str(tmp_path / "absent.gds")) == 2
 
 
 def test_drawn_core_is_centred():
