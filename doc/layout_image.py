@@ -3,7 +3,7 @@ import sys
 import klayout.lay as lay
 
 # a layer subset, so that the placement reads at this size
-SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0"]
+SHOWN = ["1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "36/0", "126/0"]
 
 
 def main(gds="build/layout/odec_core.gds", png="doc/odec_core.png", width="1200"):

@@ -25,8 +25,8 @@ eight-unit reference cell by a comparator and a binary search in logic.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
-models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
+Every figure below is from the schematic, with wire-estimate capacitors on the core, simulated in ngspice
+with the PDK's models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
 `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The last column says whether
 the row is met at that corner; a row is signed off only when it is met at all of its corners, and
 `signoff/pending` lists every row that is not.
@@ -52,10 +52,11 @@ in the period before a full-scale step, and carries 17 mV of clock ripple with t
 sim). The ten cells' delays from their flip-flop clock to the crossing of their switch gates lie between 58.7
 and 65.3 ps (glitch bench, sim), the one-unit cell being the slowest.
 
-Only the core is drawn so far, and the converter's benches still run its schematic. Its layout, sign-off
-configuration (`signoff/odec_core.toml`) and extracted figures are described in `doc/notes/core-layout.rst`.
-The wire-estimate capacitors were dropped from `circuits/odec_core.spice` with the layout, so those benches
-now see the core without wiring until they run the extracted core. The figures above were taken with them.
+Only the core is drawn so far. Its layout, sign-off configuration (`signoff/odec_core.toml`) and extracted
+figures are described in `doc/notes/core-layout.rst`. The wire-estimate capacitors left
+`circuits/odec_core.spice` with the layout, and every bench of `signoff/odec.toml` now runs the extracted
+core (capacitance only) with the other blocks from their schematics. Of those benches only settle has been
+run on the extracted core so far (`doc/notes/core-layout.rst`).
 
 ## Use
 
