@@ -87,7 +87,9 @@ The switches and the cascodes are drawn from copies of the kit's PCell in which 
 their contacts and Metal1 on the lower 45% of each finger and the drain strips on the upper 45%. The
 strips of the two nodes then no longer run side by side over the finger, which was most of the coupling
 between them. The units keep their drain contacts between the VSS tracks and their source contacts at both
-ends of the finger, and the dummies keep every contact.
+ends of the finger, and the dummies keep every contact. Current that leaves a finger away from its
+contacts flows along the silicided diffusion, which adds a small source and drain resistance that the
+capacitance-only extraction does not see.
 
 Ports are labelled on metal in the top cell: the switch gates on their Metal2 rails under the row, the trim
 and cascode gates on Metal1 in each group, VBC on the binary cascodes' gate line, SENSEREF on the reference
