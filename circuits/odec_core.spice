@@ -96,20 +96,29 @@ xu6 n VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xu7 n VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 
 * sign unit, to VDD when T3 is set
-xu8 sign VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
-xs3n n T3B sign VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xs3v VDD T3 sign VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* the sign unit and the trim sources are 1.1 units. the summing node moves with the
+* current that is switched onto it, and the units' drain conductance takes 9% of
+* every switched current, so 1.1 units deliver one unit at SENSE
+xu8 sign VBN VSS VSS sg13_lv_nmos w=11u l=0.3u ng=2
+xs3n n T3B sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
+xs3v VDD T3 sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
 
-* trim sources of 4/8, 2/8 and 1/8 unit at unit length
-xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1
-xs2n n T2 trim2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs2v VDD T2B trim2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xt1 trim1 VBN VSS VSS sg13_lv_nmos w=2.5u l=0.3u ng=1
-xs1n n T1 trim1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs1v VDD T1B trim1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xt0 trim0 VBN VSS VSS sg13_lv_nmos w=1.25u l=0.3u ng=1
-xs0n n T0 trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xs0v VDD T0B trim0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* trim sources of 4/8, 2/8 and 1/8 from fingers of the sign unit's width
+* the 2/8 and 1/8 sources are two and four fingers in series, because single narrow
+* devices carried 15% and 26% less than their width at slow
+xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xs2n n T2 trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
+xs2v VDD T2B trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
+xt1a trim1 VBN t1m VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xt1b t1m VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xs1n n T1 trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xs1v VDD T1B trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xt0a trim0 VBN t0m1 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xt0b t0m1 VBN t0m2 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xt0c t0m2 VBN t0m3 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xt0d t0m3 VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xs0n n T0 trim0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xs0v VDD T0B trim0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 * main and cal cascodes
 * l=0.25u, because a short cascode let switch-node steps reach the units and left a tail on the output

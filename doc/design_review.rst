@@ -149,8 +149,12 @@ each case. Each finding below carries its fix or its state.
      - Trim range at slow. The 2 um sign switch drops 90 mV, steps come out at 0.084 to 0.39 LSB against
        0.125 to 0.5, and code 0 sits 0.06 to 0.14 LSB below the reference cell.
      - moderate
-     - Not fixed yet.
-     - a trim bench, not built yet.
+     - Switches of 16, 8, 4 and 2.5 um, the 2/8 and 1/8 sources as stacks of unit-width fingers, and the
+       sign unit and trim sources at 1.1 units to make up for the 9% that the summing node takes of every
+       switched current. Code 0 sits 0.10 LSB above the reference cell, and the reference leg of
+       odec_bias was widened to hold the full scale (doc/notes/trim-steps.rst).
+     - the trim bench (``trim_step_error``, ``trim_range_low``, ``trim_range_high``,
+       ``trim_switch_drop``) at every corner, schematic; figures in doc/calibration_benches.rst.
    * - F8
      - Bench clock level. clock.inc drives 0.3 Vpp differential at the pins against 0.6 Vpp in the ports
        table, and tlaunch was centred at that level.
