@@ -27,9 +27,11 @@ eight-unit reference cell by a comparator and a binary search in logic.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
 models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
-`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The last column says whether
-the row is met at that corner; a row is signed off only when it is met at all of its corners, and
-`signoff/pending` lists every row that is not.
+`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The trim, comparator and bias
+start-up rows are `signoff sim` runs on the circuits with the trim network of doc/notes/trim-steps.rst and
+the widened reference leg, and the rows above them were not run again after that change
+(doc/calibration_benches.rst). The last column says whether the row is met at that corner; a row is signed
+off only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Run | Met |
 |---|---|---|---|---|---|
@@ -45,6 +47,13 @@ the row is met at that corner; a row is signed off only when it is met at all of
 | dnl | at most 0.5 LSB | after calibration 0.051 to 0.155 LSB over the same samples | typical, slow, fast | CI | yes |
 | every 5 GS/s stretch row | | convert 0 wrong at fast (worst 0.41 LSB) but all 64 wrong at typical (doc/notes/five-gigahertz-typical.rst); slow not measured; power 74.5 mW | | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
+| trim_step_error | at most 10% | 5.5%, 5.6%, 6.5% (steps 0.120 to 0.133 LSB against 0.125) | typical, slow, fast | sim | yes |
+| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.93 to +0.99, -0.93 to +0.99, -0.93 to +0.98 LSB | typical, slow, fast | sim | yes |
+| trim_switch_drop | at most 20 mV at slow | 17.3 mV | slow | sim | yes |
+| comparator_offset | within 10 mV at 3 sigma, five samples | 3.3 and 3.4 mV; 13.8 mV at fast | typical, slow; fast | sim | no |
+| comparator_noise | at most 0.5 mV rms | 0.31, 0.28, 0.39 mV (estimate from .noise of the preamplifier) | typical, slow, fast | sim | yes |
+| comparator_decision | at most 5 ns | 0.42, 0.76, 0.29 ns at 1.5 mV past the trip point | typical, slow, fast | sim | yes |
+| bias_startup | at most 1 us | 95, 124, 110 ns from the start of a 100 ns supply ramp | typical, slow, fast | sim | yes |
 
 At typical a full-scale step is 0.27 LSB (rising) and 0.29 LSB (falling) from its final value at the end of
 its period, 200 ps after the flip-flop clock edge, and 0.00 LSB one period later; the output moves 0.12 LSB
@@ -93,4 +102,4 @@ convert at every corner with the data launch moved 30 ps either way.
 | meas/ | Python measurements of the benches' records |
 | signoff/ | odec.toml, the copied limits, pending |
 | tests/ | tests of meas/, cases/ written here, faults/ as patches |
-| doc/ | design review table, design notes |
+| doc/ | design review table, calibration benches, design notes |
