@@ -83,14 +83,20 @@ xu7 n VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 * the sign unit and the trim sources are 1.1 units. the summing node moves with the
 * current that is switched onto it, and the units' drain conductance takes 9% of
 * every switched current, so 1.1 units deliver one unit at SENSE
-xu8 sign VBN VSS VSS sg13_lv_nmos w=11u l=0.3u ng=2
+xu8 sign VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
+* the tenth of a unit that makes the sign unit 1.1 units, four fingers in series beside
+* the trim sources, so that the unit in the array stays a plain unit
+xu8a sign VBN s8m1 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
+xu8b s8m1 VBN s8m2 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
+xu8c s8m2 VBN s8m3 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
+xu8d s8m3 VBN VSS VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
 xs3n n T3B sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
 xs3v VDD T3 sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
 
 * trim sources of 4/8, 2/8 and 1/8 from fingers of the sign unit's width
 * the 2/8 and 1/8 sources are two and four fingers in series, because single narrow
 * devices carried 15% and 26% less than their width at slow
-xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5.6u l=0.3u ng=1
 xs2n n T2 trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
 xs2v VDD T2B trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
 xt1a trim1 VBN t1m VSS sg13_lv_nmos w=5.5u l=0.3u ng=1

@@ -34,7 +34,7 @@ cwm1 MP VSS 0.5f
 cwm2 MN VSS 0.5f
 
 * slave tail, 140 uA per unit
-xstail ST VBN VSS VSS sg13_lv_nmos w={size*8.8u} l=0.3u ng={2*units}
+xstail ST VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
 
 * slave clock steering, transparent while ck is high
 xstrack SA CK ST VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
