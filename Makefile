@@ -27,13 +27,13 @@ check: $(COSIM) $(STIMULI)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# convert with the data launch moved 30 ps either way from the benches' 169 ps
+# convert with the data launch moved 30 ps either way from the benches' 173 ps
 launch: $(COSIM) $(STIMULI)
 	mkdir -p build/launch
-	for tlaunch in 1.39e-10 1.99e-10; do for corner in typical slow fast; do \
+	for tlaunch in 1.43e-10 2.03e-10; do for corner in typical slow fast; do \
 	signoff sim signoff/odec.toml convert --corner $$corner --at tlaunch=$$tlaunch | tee build/launch/$$corner-$$tlaunch.log; done; done
 
-# decoder and replica latency at every corner
+# clock pins, decoder spread, latencies and sampling window at every corner
 decoder:
 	for corner in typical slow fast; do signoff sim signoff/odec.toml decoder --corner $$corner; done
 

@@ -1,6 +1,6 @@
 ODEC inl: ramp, power-up calibration in the transient, ramp again
 .param per=2n
-.param tlaunch=169p
+.param tlaunch=173p
 * xspice bridges would cut trtol to 1 and double the timepoints of the analog part
 .option xtrtol=7
 .csparam stop={556*per}

@@ -19,63 +19,72 @@ xt tail vbt vss vss sg13_lv_nmos w=40u l=0.3u ng=8
 xrt CLKP CLKN VSS rppd w=4u l=1.28u
 
 * receiver, one comparator per rail
-xrxp CLKP CLKN ya VBT VDD VSS odec_clock_rx
+xrxp CLKP CLKN rxt VBT VDD VSS odec_clock_rx
 xrxn CLKN CLKP yb VBT VDD VSS odec_clock_rx
 * low trip point restores the duty cycle lost in the mirror pull-up
-xra ya ra VDD VSS odec_clock_inv wn=1.6u wp=2.4u ngn=2 ngp=2
+xra rxt ra VDD VSS odec_clock_inv wn=1.6u wp=2.4u ngn=2 ngp=2
 xrb yb rb VDD VSS odec_clock_inv wn=1.6u wp=2.4u ngn=2 ngp=2
 xka ra rb VDD VSS odec_clock_inv wn=0.6u wp=1.2u ngn=1 ngp=1
 xkb rb ra VDD VSS odec_clock_inv wn=0.6u wp=1.2u ngn=1 ngp=1
 
-* replica delay line
-* inverters stand in for the decoder splitter and aoi levels, because an aoi
-* chain does not pass a 125 ps half period. tapered by about 2 a stage, with
-* the pmos at 1.8x to hold the duty cycle through the chain
-xq1t ra q1t VDD VSS odec_clock_inv wn=1.5u wp=2.8u ngn=1 ngp=3
-xq1c rb q1c VDD VSS odec_clock_inv wn=1.5u wp=2.8u ngn=1 ngp=3
-xi1t q1t i1t VDD VSS odec_clock_inv wn=1.2u wp=2.2u ngn=1 ngp=3
-xi1c q1c i1c VDD VSS odec_clock_inv wn=1.2u wp=2.2u ngn=1 ngp=3
-xi2t i1t i2t VDD VSS odec_clock_inv wn=2.4u wp=4.4u ngn=2 ngp=4
-xi2c i1c i2c VDD VSS odec_clock_inv wn=2.4u wp=4.4u ngn=2 ngp=4
-xi3t i2t i3t VDD VSS odec_clock_inv wn=4.5u wp=8.2u ngn=3 ngp=7
-xi3c i2c i3c VDD VSS odec_clock_inv wn=4.5u wp=8.2u ngn=3 ngp=7
-xrept i3t rept VDD VSS odec_clock_inv wn=9u wp=16u ngn=5 ngp=12
-xrepc i3c repc VDD VSS odec_clock_inv wn=9u wp=16u ngn=5 ngp=12
-* weak cross-coupled pair centres the rail crossing
-xkrt rept repc VDD VSS odec_clock_inv wn=0.3u wp=0.6u ngn=1 ngp=1
-xkrc repc rept VDD VSS odec_clock_inv wn=0.3u wp=0.6u ngn=1 ngp=1
+* replica delay line, tapered by 2 towards the trunk
+* each stage carries a cross-coupled pair of a sixth of its size. it holds the two rails
+* complementary, so that each rail keeps half duty whatever the rise and fall delays
+* of the corner; without it the trunk saw a 44% pulse at the slow corner. a third of
+* the stage made the chain a string of latches that took ten periods to start at slow
+xq1t ra q1t VDD VSS odec_clock_inv wn=1.50u wp=3.00u ngn=1 ngp=2
+xq1c rb q1c VDD VSS odec_clock_inv wn=1.50u wp=3.00u ngn=1 ngp=2
+xk1t q1t q1c VDD VSS odec_clock_inv wn=0.25u wp=0.50u ngn=1 ngp=1
+xk1c q1c q1t VDD VSS odec_clock_inv wn=0.25u wp=0.50u ngn=1 ngp=1
+xq2t q1t q2t VDD VSS odec_clock_inv wn=3.00u wp=6.00u ngn=2 ngp=4
+xq2c q1c q2c VDD VSS odec_clock_inv wn=3.00u wp=6.00u ngn=2 ngp=4
+xk2t q2t q2c VDD VSS odec_clock_inv wn=0.50u wp=1.00u ngn=1 ngp=1
+xk2c q2c q2t VDD VSS odec_clock_inv wn=0.50u wp=1.00u ngn=1 ngp=1
+xq3t q2t q3t VDD VSS odec_clock_inv wn=6.00u wp=12.00u ngn=4 ngp=8
+xq3c q2c q3c VDD VSS odec_clock_inv wn=6.00u wp=12.00u ngn=4 ngp=8
+xk3t q3t q3c VDD VSS odec_clock_inv wn=1.00u wp=2.00u ngn=1 ngp=1
+xk3c q3c q3t VDD VSS odec_clock_inv wn=1.00u wp=2.00u ngn=1 ngp=1
+xq4t q3t q4t VDD VSS odec_clock_inv wn=12.00u wp=24.00u ngn=8 ngp=16
+xq4c q3c q4c VDD VSS odec_clock_inv wn=12.00u wp=24.00u ngn=8 ngp=16
+xk4t q4t q4c VDD VSS odec_clock_inv wn=2.00u wp=4.00u ngn=1 ngp=3
+xk4c q4c q4t VDD VSS odec_clock_inv wn=2.00u wp=4.00u ngn=1 ngp=3
+xq5t q4t rept VDD VSS odec_clock_inv wn=20.00u wp=40.00u ngn=13 ngp=27
+xq5c q4c repc VDD VSS odec_clock_inv wn=20.00u wp=40.00u ngn=13 ngp=27
+xk5t rept repc VDD VSS odec_clock_inv wn=3.30u wp=6.60u ngn=2 ngp=4
+xk5c repc rept VDD VSS odec_clock_inv wn=3.30u wp=6.60u ngn=2 ngp=4
 
-* trunk, one inverter per rail at a fanout of about 3
-xtrt rept trt VDD VSS odec_clock_inv wn=14.00u wp=36.40u ngn=10 ngp=24
-xtrc repc trc VDD VSS odec_clock_inv wn=14.00u wp=36.40u ngn=10 ngp=24
-xkt trt trc VDD VSS odec_clock_inv wn=1.5u wp=3.75u ngn=1 ngp=3
-xkc trc trt VDD VSS odec_clock_inv wn=1.5u wp=3.75u ngn=1 ngp=3
+* trunk
+xtrt rept trt VDD VSS odec_clock_inv wn=32.00u wp=64.00u ngn=21 ngp=43
+xtrc repc trc VDD VSS odec_clock_inv wn=32.00u wp=64.00u ngn=21 ngp=43
 * wire estimate
 cwtrt trt VSS 30f
 * wire estimate
 cwtrc trc VSS 30f
 
-* leaf drivers, each sized to its own flip-flop pin and wire at a fanout of 3
-xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=4.80u wp=12.02u ngn=4 ngp=8
-xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=5.65u wp=14.12u ngn=4 ngp=10
-xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=2.66u wp=6.65u ngn=2 ngp=5
-xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=3.08u wp=7.69u ngn=2 ngp=6
-xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=1.56u wp=3.91u ngn=1 ngp=3
-xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=1.84u wp=4.59u ngn=1 ngp=3
-xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.04u wp=2.60u ngn=1 ngp=2
-xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=1.20u wp=2.99u ngn=1 ngp=2
+* leaf drivers, 0.085 um of nmos per fF of flip-flop pin. the binary pins are taken a
+* few fF heavier than the retimer gives them, because their wire does not shrink with them
+* the pmos is 2.2 times the nmos because the retimer pulls its ckb pin down as its
+* tails switch, and at 1.9 times that pin stalled below 90% of vdd in some periods at slow
+xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
+xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
+xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=4.50u wp=9.91u ngn=3 ngp=7
+xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=5.10u wp=11.22u ngn=3 ngp=7
+xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=2.81u wp=6.17u ngn=2 ngp=4
+xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=3.06u wp=6.73u ngn=2 ngp=4
+xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.96u wp=4.30u ngn=1 ngp=3
+xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=2.04u wp=4.49u ngn=1 ngp=3
 
 * leaf wires
 * wire estimate

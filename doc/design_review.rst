@@ -119,8 +119,13 @@ each case. Each finding below carries its fix or its state.
      - Every 4 GS/s row at slow. The flip-flop clock swings 0.53 V at ss, 1.08 V, -20 C, and the decoder
        spread is 70, 139 and 52 ps at typical, slow and fast against 60 ps.
      - serious
-     - Not fixed yet. The clock leaves were only rescaled to the lighter flip-flop pins.
-     - decoder bench and convert at every corner, not run on this circuit.
+     - Clock fixed, decoder spread not. A replica chain with cross-coupled pairs of a sixth of each stage
+       holds half duty at every corner, and larger trunk and leaves swing the pins -0.003 to 1.12 V at
+       slow with 71 and 63 ps edges and 2.6 ps of skew (doc/notes/clock-slow-corner.rst). With real
+       flip-flops as its load the decoder spread reads 77, 219 and 52 ps, and its power and the clock's
+       are 10.0 and 21.8 mW at typical against 10.0 and 15.2 mW before.
+     - decoder bench at every corner (signoff sim, schematic); convert at slow reads 64 wrong codes, worst
+       8.1 LSB, full scale 9.76 mA.
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
@@ -155,8 +160,10 @@ each case. Each finding below carries its fix or its state.
      - Bench clock level. clock.inc drives 0.3 Vpp differential at the pins against 0.6 Vpp in the ports
        table, and tlaunch was centred at that level.
      - moderate
-     - Not fixed yet.
-     - decoder bench window offset, make launch; not run.
+     - clock.inc and the inl bench's clock drive 0.6 Vpp differential at the pins, and tlaunch is 173 ps in
+       every bench, which puts the sampling edge 0.1 ps before the window centre at typical, about 6 ps
+       after it at slow and 3 ps before it at fast.
+     - decoder bench (``window_offset_ps``) at every corner; make launch not run.
    * - F9
      - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
        because Verilator zeroes its registers.
@@ -194,8 +201,8 @@ and the calibration pull-down of the 1 pF CM lines were found right.
      - The flip-flop clock at slow. CKM1 stays near 0 V through the settle bench, so every retimer tail is
        starved. Scaling the leaves to the lighter pins keeps their fanout and cannot mend it.
      - serious
-     - Not fixed yet (F2).
-     - decoder bench and every bench at slow.
+     - The clock tree of F2 swings the pins rail to rail at slow.
+     - decoder bench at slow; convert at slow; settle, glitch and sfdr at slow not run yet.
    * - C3
      - Calibration after a cell leaves it. Recharging its 1 pF CM line pulls VBC down 75 mV at slow (34 mV
        before), and SENSE minus SENSEREF is off by 1.47 mV at the first decision, about 0.35 of a trim

@@ -60,6 +60,11 @@ def inl_sequence():
     return INL_BURST + [0] * INL_GAP + INL_BURST
 
 
+# words 6, 4 and 2 gray bits apart, each changing as many decoder outputs as the walk allows
+DECODER_STRESS = [63, 21, 59, 17, 47, 5, 51, 25, 7, 45, 3, 41, 23, 61, 11, 33, 1, 43]
+DECODER = {"warmup": [0] * 4, "codes": CONVERT["codes"] + DECODER_STRESS, "tail": [0] * 3}
+
+
 def inl_clock_periods():
     return list(range(len(INL_BURST))) + list(range(len(INL_BURST) + INL_GAP, 2 * len(INL_BURST) + INL_GAP))
 
@@ -71,4 +76,5 @@ SEQUENCES = {
     "tone53": tone_sequence(53),
     "tone13": tone_sequence(13),
     "inl": inl_sequence(),
+    "decoder": DECODER["warmup"] + DECODER["codes"] + DECODER["tail"],
 }

@@ -28,7 +28,7 @@ def data_sources(sequence, name="d"):
 
 def clock_sources(periods):
     """CML clock pair with a rising edge at the start of each listed period, 25 ps edges, idle between bursts."""
-    low, high = "{vdd-0.45}", "{vdd-0.15}"
+    low, high = "{vdd-0.6}", "{vdd}"
     # a pwl holds its first value before its first point
     positive, negative = [], []
     for n in periods:
@@ -57,6 +57,7 @@ TITLES = {
     "tone53": "53 cycles in 128, eight periods of warm-up",
     "tone13": "13 cycles in 128, eight periods of warm-up",
     "inl": "ramp, calibration gap with the clock stopped, ramp",
+    "decoder": "convert order, then words far apart in gray code",
 }
 
 

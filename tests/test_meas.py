@@ -6,6 +6,7 @@ import pytest
 
 import codes
 import convert
+import decoder
 import inl
 import settle
 from dac import (MeasureError, crossings, endpoint_linearity, glitch_impulse, glitch_impulse_periodic, load_wrdata,
@@ -286,3 +287,16 @@ def test_trim_codes_refuse_an_unfinished_calibration(tmp_path, monkeypatch):
     (tmp_path / "inl_trim.txt").write_text("caldone = 1.2\n")
     with pytest.raises(MeasureError):
         inl.trim_codes(1.2)
+
+
+def test_decoder_outputs_follow_the_binary_code():
+    assert decoder.bits(0) == [0] * 10
+    assert decoder.bits(0b011101) == [1, 1, 1, 0, 0, 0, 0, 1, 0, 1]
+    assert decoder.bits(63) == [1] * 10
+
+
+def test_decoder_sequence_holds_every_code_and_far_gray_steps():
+    words = codes.DECODER["codes"]
+    assert set(codes.CONVERT["codes"]) <= set(words)
+    flips = [bin(codes.gray(a) ^ codes.gray(b)).count("1") for a, b in zip(words, words[1:])]
+    assert max(flips) == 6 and 4 in flips and 2 in flips

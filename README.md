@@ -65,7 +65,7 @@ it needs from PyPI (pytest, numpy, matplotlib) and the Debian packages make, g++
 The CI run of commit b76495d (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,868 s, of which the
 fifteen inl runs (about 19,600 timepoints each) take most, against the 30-minute aim. It ended `SIGNOFF OPEN`.
 
-Other targets: `make decoder` prints the decoder and replica latency at each corner, and `make launch` repeats
+Other targets: `make decoder` prints, at each corner, the swing, edges and skew of the clock at the flip-flop pins, the decoder spread and latency, the replica and clock latency, the sampling edge against the window centre and both blocks' power, and `make launch` repeats
 convert at every corner with the data launch moved 30 ps either way.
 
 ## Ports of odec_top
