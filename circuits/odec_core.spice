@@ -90,19 +90,19 @@ xu8a sign VBN s8m1 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
 xu8b s8m1 VBN s8m2 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
 xu8c s8m2 VBN s8m3 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
 xu8d s8m3 VBN VSS VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
-xs3n n T3B sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
-xs3v VDD T3 sign VSS sg13_lv_nmos w=16u l=0.13u ng=1
+xs3n n T3B sign VSS sg13_lv_nmos w=16u l=0.13u ng=8
+xs3v VDD T3 sign VSS sg13_lv_nmos w=16u l=0.13u ng=8
 
 * trim sources of 4/8, 2/8 and 1/8 from fingers of the sign unit's width
 * the 2/8 and 1/8 sources are two and four fingers in series, because single narrow
 * devices carried 15% and 26% less than their width at slow
 xt2 trim2 VBN VSS VSS sg13_lv_nmos w=5.6u l=0.3u ng=1
-xs2n n T2 trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
-xs2v VDD T2B trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
+xs2n n T2 trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+xs2v VDD T2B trim2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 xt1a trim1 VBN t1m VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
 xt1b t1m VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
-xs1n n T1 trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xs1v VDD T1B trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xs1n n T1 trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xs1v VDD T1B trim1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xt0a trim0 VBN t0m1 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
 xt0b t0m1 VBN t0m2 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
 xt0c t0m2 VBN t0m3 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1

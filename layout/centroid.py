@@ -13,8 +13,10 @@ import klayout.db as db
 TOLERANCE = 0.005  # um, one grid step, for halves snapped to the grid
 ACTIVE = (1, 0)
 UNIT = re.compile(r"^(xm\d|xru|xl\du)(?:\.xu)?\d+$")
-# what odec_core holds: units of each cell, groups with trim sources, switch pairs
-EXPECTED = {"units": {**{f"xm{k}": 8 for k in range(1, 8)}, "xru": 8, "xl2u": 4, "xl1u": 2, "xl0u": 1}, "trims": 7, "pairs": 10}
+SOURCE = re.compile(r"^(xt\d|xu8)([a-d]*)$")
+# what odec_core holds: units of each cell, groups with their trim sources and sign tenth in pieces, switch pairs
+EXPECTED = {"units": {**{f"xm{k}": 8 for k in range(1, 8)}, "xru": 8, "xl2u": 4, "xl1u": 2, "xl0u": 1},
+            "trims": 7, "sources": {"xt2": 1, "xt1": 2, "xt0": 2, "xu8": 2}, "pairs": 10}
 
 
 def placements(path):
@@ -85,23 +87,29 @@ def check(found, expected=EXPECTED):
         if bad:
             failures.append(f"units of {name}: centroid {offset.x:+.3f}, {offset.y:+.3f} um from the array centre")
 
-    # trim sources: each weight's two halves centred on the group's common centre
+    # trim sources and sign tenths: the pieces of each centred on the group's common centre
     trims = defaultdict(lambda: defaultdict(list))
     pairs = defaultdict(lambda: defaultdict(list))
     for name, point in found.items():
         parent, _, leaf = name.rpartition("/")
-        if re.fullmatch(r"xt\d[ab]", leaf):
-            trims[parent][leaf[:3]].append(point)
+        match = SOURCE.match(leaf)
+        if match and parent:
+            trims[parent][match.group(1)].append(point)
         elif leaf in ("xsp_a", "xsp_b"):
             pairs[parent]["OUTP"].append(point)
         elif leaf == "xsn":
             pairs[parent]["OUTN"].append(point)
-    for parent, weights in sorted(trims.items()):
-        common = mean([p for points in weights.values() for p in points])
-        for weight, points in sorted(weights.items()):
+    for parent, sources in sorted(trims.items()):
+        common = mean([p for points in sources.values() for p in points])
+        for source in sorted(set(sources) | set(expected["sources"])):
+            points = sources.get(source, [])
+            count = expected["sources"].get(source, 0)
+            if len(points) != count:
+                failures.append(f"trim source {parent}/{source}: {len(points)} of {count} pieces found")
+                continue
             offset = mean(points) - common
-            if len(points) != 2 or offset.length() > TOLERANCE:
-                failures.append(f"trim source {parent}/{weight}: {len(points)} halves, centroid {offset.x:+.3f}, {offset.y:+.3f} um from the common centre")
+            if offset.length() > TOLERANCE:
+                failures.append(f"trim source {parent}/{source}: centroid {offset.x:+.3f}, {offset.y:+.3f} um from the common centre")
     if len(trims) != expected["trims"]:
         failures.append(f"trim sources in {len(trims)} groups, {expected['trims']} expected")
 

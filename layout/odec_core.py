@@ -8,9 +8,11 @@ MAIN_CASCODE = (64.0, 0.25, 8)
 CAL_CASCODE = (64.0, 0.25, 8)
 REF_CASCODE = (64.0, 0.25, 8)
 BINARY_CASCODE = {"l2": (32.0, 0.25, 4), "l1": (16.0, 0.25, 2), "l0": (8.0, 0.25, 1)}
-SIGN_SWITCH = (10.0, 0.13, 4)
-TRIM_SWITCH = {2: (5.0, 0.13, 2), 1: (2.5, 0.13, 1), 0: (1.25, 0.13, 1)}
-TRIM_SOURCE = {2: (5.0, 0.3), 1: (2.5, 0.3), 0: (1.25, 0.3)}
+SIGN_SWITCH = (16.0, 0.13, 8)
+TRIM_SWITCH = {2: (8.0, 0.13, 4), 1: (4.0, 0.13, 2), 0: (2.5, 0.13, 1)}
+# fingers in series: (finger width, length, fingers)
+TRIM_SOURCE = {2: (5.6, 0.3, 1), 1: (5.5, 0.3, 2), 0: (5.5, 0.3, 4)}
+SIGN_TENTH = (5.2, 0.3, 4)
 # MIM decoupling capacitor on each CM line, (width, length) of the MIM, or None
 CM_DECAP = (25.8, 25.8)
 
@@ -142,10 +144,14 @@ class Canvas:
             for y0, y1 in contacts(index):
                 keep.insert(db.DBox(device.strip(index) - 0.2, y0, device.strip(index) + 0.2, y1).to_itype(self.layout.dbu))
         metal = (self.layout.layer(8, 0), self.layout.layer(8, 2))
-        for layer in metal + (self.layout.layer(*LAYERS["Cont"]),):
+        cuts = self.layout.layer(*LAYERS["Cont"])
+        kept = db.Region(cell.shapes(cuts)).inside(keep)
+        # the metal keeps its end cap over a contact that lies close to the end of a span
+        keep_metal = keep + kept.sized(int(round(0.05 / self.layout.dbu)))
+        for layer in metal + (cuts,):
             region = db.Region(cell.shapes(layer))
             cell.shapes(layer).clear()
-            cell.shapes(layer).insert(region & keep if layer in metal else region.inside(keep))
+            cell.shapes(layer).insert(region & keep_metal if layer in metal else kept)
         TRIMMED[key] = cell.cell_index()
         return cell
 
@@ -187,10 +193,38 @@ def draw_unit(canvas, dummy=False):
     return device
 
 
+def source_pieces():
+    """Trim sources and the sign unit's tenth, left to right: (name, device, mirrored, net of each strip).
+
+    A stack of fingers in series is split into two halves of shared diffusion, the first half left of the
+    centre and the second mirrored on the right, so every stack is centred on the single trim finger. The
+    node between the halves is marked with a star and joined over the row.
+    """
+    stacks = [("xu8", "sign", "s8m", SIGN_TENTH)] + [(f"xt{weight}", f"trim{weight}", f"t{weight}m", TRIM_SOURCE[weight]) for weight in (0, 1, 2)]
+    left, right, centre = [], [], []
+    for base, top, middle, (finger, length, count) in stacks:
+        letters = "abcd"[:count]
+        if count == 1:
+            centre.append((base, Mos(finger, length, 1), False, [top, "VSS"]))
+            continue
+        assert count % 2 == 0, f"{base}: a stack is drawn in two halves, so its finger count must be even"
+        # the schematic names a two-finger stack's middle node without a number
+        nodes = [top] + ([middle] if count == 2 else [f"{middle}{index}" for index in range(1, count)]) + ["VSS"]
+        half = count // 2
+        nodes[half] += "*"
+        device = Mos(finger * half, length, half)
+        left.append((base + letters[:half], device, False, nodes[:half + 1]))
+        right.insert(0, (base + letters[half:], device, True, nodes[::-1][:half + 1]))
+    assert len(centre) <= 1, "only one single-finger source can stand on the centre"
+    return left + centre + right
+
+
 # seven-unit cell beside the array: main and cal cascodes, trim sources and switches
-RAIL_ORDER = ["sign", "trim0", "trim1", "trim2", "VSS", "VDD", "n"]
+RAIL_ORDER = ["sign", "trim2", "trim1", "trim0", "VSS", "VDD", "n"]
 GROUP_OUTER = 2.2
 GROUP_PTAP = (-1.64, -0.64)
+# jumpers between stack halves, innermost first: (layer, tracks above the riser pads)
+JUMPERS = [("M3", 1), ("M4", 0), ("M4", 1)]
 
 
 def straps(finger):
@@ -202,44 +236,35 @@ def draw_group(canvas):
     points = {"labels": []}
     vbn_low = 0.2
 
-    # row sizes first, so that the rails and cascodes follow the tallest device
-    halves = [(2, "a"), (1, "a"), (0, "a"), (0, "b"), (1, "b"), (2, "b")]
-    trims = [(weight, half, Mos(TRIM_SOURCE[weight][0] / 2, TRIM_SOURCE[weight][1], 1)) for weight, half in halves]
+    # row sizes first, so that the rails follow the tallest switch and the group its widest row
     legs = [(0, "trim0", "T0", "T0B"), (1, "trim1", "T1", "T1B"), (2, "trim2", "T2", "T2B"), (3, "sign", "T3B", "T3")]
+    # the switches to VDD first and those to the summing node at the inner end, to keep the summing-node rail short
     switches = [(weight, suffix, gate_name, node, drain, Mos(*(SIGN_SWITCH if weight == 3 else TRIM_SWITCH[weight])))
+                for suffix, drain in (("v", "VDD"), ("n", "n"))
                 for weight, node, gate_to_node, gate_to_supply in legs
-                for suffix, gate_name, drain in (("n", gate_to_node, "n"), ("v", gate_to_supply, "VDD"))]
-    tallest_trim = max(device.finger for _, _, device in trims)
-    row_b = snap(vbn_low + 1.3 + max(tallest_trim, *(device.finger for *_, device in switches)))
+                for gate_name in [gate_to_supply if suffix == "v" else gate_to_node]]
+    row_b = snap(vbn_low + 1.3 + max(device.finger for *_, device in switches))
     rail = {name: row_b + 0.6 * (index + 1) for index, name in enumerate(RAIL_ORDER)}
     rail["n"] += 0.6
     y_a = rail["n"] + 1.0
     main, cal = Mos(*MAIN_CASCODE), Mos(*CAL_CASCODE)
     cal_x = main.width + 1.0
+    pieces = source_pieces()
+    sources_x = cal_x + cal.width + 1.5
+    sources_end = sources_x + sum(device.width + 0.6 for _, device, _, _ in pieces) - 0.6
+    row_width = sum(device.width + 0.5 for *_, device in switches) - 0.5
+    # the source risers keep clear of the connector stacks at the inner edge
+    width = max(sources_end + 0.8, 0.7 + row_width + 0.5)
+    points["width"] = width
     rails = {name: [] for name in RAIL_ORDER}
 
-    # trim sources in mirrored halves about one centre
-    centre_y = row_b - tallest_trim / 2
-    x = 0.3
-    for weight, half, device in trims:
-        bottom = snap(centre_y - device.finger / 2)
-        canvas.mos(device, x, bottom, f"xt{weight}{half}")
-        gate = canvas.gate_line(device, x, bottom)
-        canvas.box(M1, gate - 0.13, vbn_low, gate + 0.13, bottom - 0.18)
-        supply, trim = (0, 1) if half == "a" else (1, 0)
-        top = bottom + device.finger
-        for index, net in ((supply, "VSS"), (trim, f"trim{weight}")):
-            strip = x + device.strip(index)
-            canvas.box(M1, strip - 0.08, top, strip + 0.08, rail[net])
-            canvas.strip_vias(strip, rail[net] - 0.145, rail[net] + 0.145)
-            rails[net].append(strip)
-        x += device.width + 0.6
-
-    # trim and sign switches; gates named as in odec_msb_cell
-    x += 0.4
+    # trim and sign switches, right-aligned; gates named as in odec_msb_cell
+    x = width - 0.5 - row_width
     for weight, suffix, gate_name, node, drain, device in switches:
         bottom = row_b - device.finger
-        canvas.mos(device, x, bottom, f"xs{weight}{suffix}")
+        # summing-node drains contacted on the upper part only, so they run beside the sources for less of the finger
+        contacts = (lambda index, f=device.finger: [(snap(f * 0.7), f)] if index % 2 else [(0.0, f)]) if drain == "n" else None
+        canvas.mos(device, x, bottom, f"xs{weight}{suffix}", contacts=contacts)
         gate = canvas.gate_line(device, x, bottom)
         canvas.box(M1, gate - 0.13, bottom - 0.8, gate + 0.13, bottom - 0.18)
         points["labels"].append((M1, gate_name, gate, bottom - 0.6))
@@ -249,9 +274,7 @@ def draw_group(canvas):
             canvas.box(M1, strip - 0.08, row_b, strip + 0.08, rail[net])
             canvas.strip_vias(strip, rail[net] - 0.145, rail[net] + 0.145)
             rails[net].append(strip)
-        x += device.width + (0.6 if suffix == "v" else 0.5)
-    width = max(cal_x + cal.width, x + 0.5)
-    points["width"] = width
+        x += device.width + 0.5
 
     # cascodes
     for device, x, name, gate in ((main, 0.0, "xcm", "CM"), (cal, cal_x, "xcc", "CC")):
@@ -268,6 +291,59 @@ def draw_group(canvas):
     canvas.box(M2, main.width, y_a + 0.4, cal_x, y_a + joint)
     height = y_a + max(main.finger, cal.finger) + 0.18
 
+    # trim sources and the sign unit's tenth beside the cascodes, in mirrored halves about one centre
+    # raised as far as the jumpers allow, to keep the gate line away from the summing-node rail
+    tallest = max(device.finger for _, device, _, _ in pieces)
+    centre_y = snap(height - 0.7 - 0.45 - tallest / 2)
+    riser_y = centre_y + tallest / 2 + 0.45
+    vbn_y = centre_y - tallest / 2 - 0.29
+    middles, supply = {}, []
+    x = sources_x
+    for name, device, mirror, nets in pieces:
+        bottom = snap(centre_y - device.finger / 2)
+        canvas.mos(device, x, bottom, name, mirror)
+        canvas.gate_line(device, x, bottom)
+        canvas.box(M1, x + device.gate(0) - 0.13, vbn_y - 0.11, x + device.gate(device.ng - 1) + 0.13, bottom - 0.18)
+        for index, net in enumerate(nets):
+            strip = x + (device.width - device.strip(index) if mirror else device.strip(index))
+            if net in rail or net.endswith("*"):
+                canvas.box(M1, strip - 0.08, bottom + device.finger, strip + 0.08, riser_y)
+                canvas.stack(M1, M3, strip, riser_y)
+            # sources and supply reach their rails on Metal3 over the device, clear of the switch strips
+            if net in rail and not (net == "VSS" and supply):
+                canvas.box(M3, strip - 0.1, rail[net], strip + 0.1, riser_y)
+                canvas.via(M2, strip, rail[net])
+                rails[net].append(strip)
+            # the other supply strips join the first one over the devices, so none comes down over a summing-node drain
+            if net == "VSS":
+                supply.append(strip)
+                canvas.box(M3, strip - 0.1, centre_y, strip + 0.1, riser_y)
+            elif net.endswith("*"):
+                middles.setdefault(net, []).append(strip)
+        x += device.width + 0.6
+
+    canvas.box(M3, min(supply) - 0.1, centre_y - 0.15, max(supply) + 0.1, centre_y + 0.15)
+
+    # jumpers between the halves of each stack, innermost first: one on Metal3 above the riser pads, the next on
+    # Metal4 at the pads, the outermost on Metal4 above
+    assert len(middles) <= len(JUMPERS), "more stacks than jumper tracks"
+    for (layer, level), (left, right) in zip(JUMPERS, sorted(middles.values(), key=lambda pair: pair[1] - pair[0])):
+        y = riser_y + 0.6 * level
+        if layer == M4:
+            canvas.via(M3, left, riser_y)
+            canvas.via(M3, right, riser_y)
+        canvas.box(layer, left - 0.1, riser_y, left + 0.1, y + 0.1)
+        canvas.box(layer, right - 0.1, riser_y, right + 0.1, y + 0.1)
+        canvas.box(layer, left - 0.1, y - 0.1, right + 0.1, y + 0.1)
+    assert riser_y + 0.7 <= height, "the jumpers over the trim sources leave the group"
+
+    # VBN up to the sources' gates on Metal3, between the cal cascode and the sources
+    vbn_x = sources_x - 0.5
+    canvas.box(M1, vbn_x - 0.2, vbn_y - 0.11, sources_end - 0.3, vbn_y + 0.11)
+    canvas.stack(M1, M3, vbn_x, vbn_y)
+    canvas.stack(M1, M3, vbn_x, vbn_low + 0.15)
+    canvas.box(M3, vbn_x - 0.1, vbn_low + 0.15, vbn_x + 0.1, vbn_y)
+
     # CM riser to TopMetal1 beside the main cascode, for the decoupling capacitor
     if CM_DECAP:
         x_cm, y_cm = -0.3, y_a - 0.29
@@ -278,8 +354,8 @@ def draw_group(canvas):
         canvas.centred("TopMetal1", x_cm, y_cm + 0.9, 1.68, 1.68)
         points["CM"] = (x_cm, y_cm + 0.9)
 
-    # summing node down to its rail between the cascodes
-    jumper = main.width + 0.5
+    # summing node down to its rail from the last source strip of the cal cascode
+    jumper = cal_x + cal.strip(cal.ng - 1)
     canvas.box(M2, jumper - 0.3, rail["n"] - 0.15, jumper + 0.3, y_a + 0.4)
     rails["n"].append(jumper)
 

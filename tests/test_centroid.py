@@ -19,10 +19,13 @@ def place(parent, child, x, y, name):
     instance.set_property(1, name)
 
 
-SMALL = {"units": {"xm1": 2, "xm2": 2, "xl0u": 1}, "trims": 1, "pairs": 1}
+SMALL = {"units": {"xm1": 2, "xm2": 2, "xl0u": 1}, "trims": 1, "sources": {"xt2": 1, "xt1": 2, "xt0": 2, "xu8": 2}, "pairs": 1}
+# trim group pieces, left to right as drawn: (name, width, height)
+PIECES = [("xu8ab", 1.7, 5.2), ("xt0ab", 1.7, 5.5), ("xt1a", 1.0, 5.5), ("xt2", 1.0, 5.6), ("xt1b", 1.0, 5.5),
+          ("xt0cd", 1.7, 5.5), ("xu8cd", 1.7, 5.2)]
 
 
-def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0, pair=True):
+def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0, pair=True, pieces=PIECES):
     """A 3 by 2 array of two cells and a dummy ring, one switch pair and one trim group."""
     layout = db.Layout()
     top = layout.create_cell("top")
@@ -40,10 +43,11 @@ def small_core(tmp_path, units=None, pair_shift=0.0, trim_shift=0.0, pair=True):
         place(cell, half, 7.0 + pair_shift, 0.0, "xsp_b")
         place(top, cell, 0.0, 20.0, "pair1")
     group = layout.create_cell("group")
-    for weight, height in ((2, 2.0), (1, 1.0), (0, 0.5)):
-        trim = device(layout, f"trim{weight}", 1.0, height)
-        place(group, trim, 2.0 - 1.0 * weight, -height / 2, f"xt{weight}a")
-        place(group, trim, 4.0 + 1.0 * weight + (trim_shift if weight == 1 else 0.0), -height / 2, f"xt{weight}b")
+    x = 0.0
+    for name, width, height in pieces:
+        shift = trim_shift if name == "xt1b" else 0.0
+        place(group, device(layout, name, width, height), x + shift, -height / 2, name)
+        x += width + 0.6
     place(top, group, -20.0, 0.0, "xm1")
     path = tmp_path / "small.gds"
     layout.write(str(path))
@@ -74,7 +78,18 @@ def test_moved_pair_half_is_caught(tmp_path):
 
 def test_moved_trim_half_is_caught(tmp_path):
     failures = centroid.check(small_core(tmp_path, trim_shift=0.2), SMALL)
-    assert any(line.startswith("trim source xm1/xt1: 2 halves, centroid +0.067") for line in failures)
+    assert "trim source xm1/xt1: centroid +0.071, +0.000 um from the common centre" in failures
+
+
+def test_missing_sign_piece_is_caught(tmp_path):
+    pieces = [piece for piece in PIECES if piece[0] != "xu8cd"]
+    failures = centroid.check(small_core(tmp_path, pieces=pieces), SMALL)
+    assert "trim source xm1/xu8: 1 of 2 pieces found" in failures
+
+
+def test_missing_trim_group_is_caught(tmp_path):
+    failures = centroid.check(small_core(tmp_path, pieces=[]), SMALL)
+    assert failures == ["trim sources in 0 groups, 1 expected"]
 
 
 def test_known_offset_of_a_moved_unit(tmp_path):

@@ -60,4 +60,6 @@ core, not committed) give these currents for other widths of xref.
      - not run
      - not run
 
-The row stays in ``signoff/pending`` until odec_bias is changed.
+Fixed in odec_bias, with the trim network of ``circuits/odec_core.spice`` changed at the same time. On the
+extracted layout of that core, ``signoff run signoff/odec_core.toml`` gives 10.036 mA at typical, 10.124 mA
+at slow and 10.092 mA at fast, inside the limits, and the row is out of ``signoff/pending``.

@@ -66,10 +66,26 @@ sides. VBN runs on Metal2 under each row.
 Beside the array, a channel on each side holds a substrate tie under the VSS trunk, the VBN trunk, and one
 Metal3 trunk for each summing node and sign node of that side's cells, 1.4 um apart and starting 1.6 um
 from the VBN trunk. The groups of MSB cells 1 to 4 stand on the left and those of cells 5 to 7, mirrored, on
-the right. Each group holds the main and cal cascodes, the trim sources, and the trim and sign switches. The
-three trim sources of a group are split into mirrored halves in the order 2, 1, 0, 0, 1, 2, so they share
-one centroid. The summing-node rail of a group is kept 1.2 um from its VDD rail. The reference and binary
-cascodes sit above the centre of the array, with their gates on one VBC line.
+the right. The reference and binary cascodes sit above the centre of the array, with their gates on one VBC
+line.
+
+Each group holds the main and cal cascodes, the trim sources, the sign unit's tenth (xu8a to xu8d), and the
+trim and sign switches. The switches hang from one row at the bottom of the group, those to VDD first and
+those to the summing node at the end towards the array, so the summing-node rail runs only over them and
+the cascodes. Above the switches lie the rails, from the bottom sign, trim2, trim1, trim0, VSS and VDD, and
+1.2 um above VDD the summing node. The cascodes and the sources stand side by side above the rails, and
+the summing node comes down to its rail from the last source strip of the cal cascode.
+
+The sources are fingers of 5.2 to 5.6 um in one row beside the cal cascode, centred on the single finger of
+xt2. A stack of fingers in series is drawn as two pieces of shared diffusion, the first half of the stack left
+of xt2 and the second half mirrored on the right, so the row reads xu8a-b, xt0a-b, xt1a, xt2, xt1b, xt0c-d,
+xu8c-d and every source has its centroid on xt2. The node between the two halves of a stack (t1m, t0m2 and
+s8m2) is joined above the row, t1m on Metal3 and the other two on Metal4. The other inner nodes are the
+pieces' own diffusion. The top nodes and VSS go down to their rails on Metal3 over the devices, so they
+cross the switch strips on another layer. The VSS strips of the row are joined over the devices and come
+down once, so that no riser lies over a summing-node drain. VBN reaches the sources' gate line on a Metal3
+riser from the VBN line under the switches. The row is raised to the top of the group, which keeps its gate
+line about 2 um from the summing-node rail.
 
 Each CM line has its 1 pF capacitor (``xdcm``, 25.8 by 25.8 um) beside its group. The capacitors of cells 4
 and 3 share the lower row on the left and those of cells 2 and 1 the upper row, the lower cell of each row
@@ -89,7 +105,9 @@ strips of the two nodes then no longer run side by side over the finger, which w
 between them. The units keep their drain contacts between the VSS tracks and their source contacts at both
 ends of the finger, and the dummies keep every contact. Current that leaves a finger away from its
 contacts flows along the silicided diffusion, which adds a small source and drain resistance that the
-capacitance-only extraction does not see.
+capacitance-only extraction does not see. The trim and sign switches onto the summing node keep their drain
+contacts on the upper 30% of each finger only, and their source strips whole. Where a span ends close to a
+contact, the copy keeps the Metal1 end cap over it.
 
 Ports are labelled on metal in the top cell: the switch gates on their Metal2 rails under the row, the trim
 and cascode gates on Metal1 in each group, VBC on the binary cascodes' gate line, SENSEREF on the reference
@@ -100,8 +118,10 @@ Sizes
 -----
 
 The unit array is fixed. Every other device is sized by one named parameter at the top of the script, each a
-tuple of total width, length and finger count in um. The groups, rails, cascode straps and the switch row
-follow these sizes, so a new size is one edit there and the same edit of ``circuits/odec_core.spice``.
+tuple of total width, length and finger count in um, except the stacks of ``TRIM_SOURCE`` and
+``SIGN_TENTH``, whose tuples give the width of one finger, its length and the number of fingers in series.
+The groups, rails, cascode straps and the switch row follow these sizes, so a new size is one edit there and
+the same edit of ``circuits/odec_core.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -120,22 +140,28 @@ follow these sizes, so a new size is one edit there and the same edit of ``circu
      - 64, 32, 16 and 8 um at 0.25 um
    * - ``SIGN_SWITCH``
      - xs3n and xs3v
-     - 10 um at 0.13 um, 4 fingers
+     - 16 um at 0.13 um, 8 fingers
    * - ``TRIM_SWITCH``
      - xs2n/xs2v, xs1n/xs1v, xs0n/xs0v
-     - 5 um (2 fingers), 2.5 um and 1.25 um at 0.13 um
+     - 8, 4 and 2.5 um at 0.13 um, 4, 2 and 1 fingers
    * - ``TRIM_SOURCE``
-     - xt2, xt1, xt0, each drawn as two halves
-     - 5, 2.5 and 1.25 um at 0.3 um
+     - xt2, xt1a-b, xt0a-d
+     - one finger of 5.6 um, two and four fingers of 5.5 um in series, at 0.3 um
+   * - ``SIGN_TENTH``
+     - xu8a-d
+     - four fingers of 5.2 um in series, at 0.3 um
    * - ``CM_DECAP``
      - xdcm of each MSB cell
      - 25.8 by 25.8 um
 
-A switch pair must have an even finger count, because its OUTP switch is drawn in two halves. A device
-taller than the trim sources makes its group taller, and fingers longer than about 3 um make the switch
-row taller than it needs to be, so wide switches are better given more fingers. The script stops when the
-CM risers of a row do not both reach its capacitors, or when the reference line above the array meets a
-connector of group 5.
+A switch pair must have an even finger count, because its OUTP switch is drawn in two halves, and fingers
+longer than about 3 um make the switch row taller than it needs to be. A trim or sign switch finger longer
+than 2.5 um makes every group taller, which moves the connectors in the channels and the CM capacitors, so
+wide switches are given more fingers. The finger counts of the trim and sign switches are written into
+``circuits/odec_core.spice`` as well, because LVS compares them. A source stack of more than one finger
+must have an even count, because it is drawn in two halves, and only one source can be a single finger. The
+script stops when the jumpers over the sources leave the group, when the CM risers of a row do not both
+reach its capacitors, or when the reference line above the array meets a connector of group 5.
 
 Centroid check
 --------------
@@ -143,8 +169,9 @@ Centroid check
 ``layout/centroid.py`` (``make centroid``) reads the GDS and finds every device by the schematic name that
 the script stores in GDS property 1 of its instance. It fails when a cell has other than its number of
 units (8 for each MSB cell and R, 4, 2 and 1 for L2, L1 and L0), when there are not seven trim groups and
-ten switch pairs, when the units of any cell are not centred on the array, when the two halves of a trim
-source are not centred on their group's trim centre, or when the halves of a switch pair are not centred on
+ten switch pairs, when the units of any cell are not centred on the array, when a group lacks a piece of a
+source (one of xt2, two each of xt1, xt0 and the sign tenth xu8), when the pieces of a source are not
+centred on the common centre of the group's pieces, or when the halves of a switch pair are not centred on
 the pair's axis. The tolerance is one 5 nm grid step. A file that cannot be read fails with exit code 2.
 Its tests are in ``tests/test_centroid.py``. LVS cannot see two units of different cells exchanged together
 with their wiring, because parallel units are merged, so only this check catches it. The fault
@@ -156,7 +183,7 @@ Results
 
 All figures below come from the extracted layout (capacitance only) of the commit that adds this text. The
 DRC, LVS and capacitance figures are from ``signoff run signoff/odec_core.toml``, and core_fullscale is the
-same run's core bench at each corner.
+same run's core bench at each corner, with odec_bias as in ``circuits/odec_bias.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -164,48 +191,103 @@ same run's core bench at each corner.
    * - Item
      - Result
    * - Area
-     - 163.08 by 99.55 um, 16,235 um2 (``odec_core.area_um2``)
+     - 164.38 by 99.55 um, 16,364 um2 (``odec_core.area_um2``)
    * - DRC
      - no violation of the kit's KLayout deck (one thread, density and antennas not checked)
    * - LVS
-     - match
+     - match, 249 devices and 98 ports
    * - Centroid check
      - every matched group centred
    * - core_fullscale
-     - 10.230 mA at typical, 10.063 mA at slow, 10.262 mA at fast (limit 9.8 to 10.2 mA)
+     - 10.036 mA at typical, 10.124 mA at slow, 10.092 mA at fast (limit 9.8 to 10.2 mA)
    * - Faults
      - both caught
    * - Wiring capacitance, OUTP and OUTN
      - 36.8 and 43.0 fF
-   * - Wiring capacitance, MSB summing nodes
-     - 36.9 to 39.0 fF
    * - Wiring capacitance, reference and binary summing nodes
-     - 31.0 fF (R), 20.8, 15.5 and 7.4 fF (L2, L1, L0)
+     - 30.9 fF (R), 20.8, 15.5 and 7.4 fF (L2, L1, L0)
    * - Wiring capacitance, switch nodes
-     - 10.1 to 27.7 fF for MSB cells, 6.3 to 7.6 fF for binary cells
-   * - Whole output node, OUTP (switches on) and OUTN (off), with odec_term
-     - 242.1 and 184.9 fF (schematic core: 194.9 and 126.8 fF)
+     - 10.0 to 27.9 fF for MSB cells, 6.3 to 7.6 fF for binary cells
+
+.. list-table:: Wiring capacitance of the MSB summing nodes (fF)
+   :header-rows: 1
+
+   * - Cell
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - This layout
+     - 38.75
+     - 38.14
+     - 37.45
+     - 38.34
+     - 37.71
+     - 37.23
+     - 36.66
+   * - Layout before the trim network of the current schematic
+     - 38.96
+     - 38.38
+     - 37.65
+     - 38.65
+     - 37.92
+     - 37.47
+     - 36.91
 
 The wiring capacitances are the sums of the capacitors that the extraction writes on each net of
 ``build/signoff/odec_core/netlists/odec_core.spice``, to ground and to every other net, and leave out the
 device junctions. The switch nodes of cells 3, 4 and 7 are the highest, because their tracks in the channel
-below the switch row run beside each other and beside SENSE.
+below the switch row run beside each other and beside SENSE. The output buses and the switch row are the same
+as in the layout before, and so are the OUTP and OUTN wiring figures.
 
-The whole output node was measured in a scratch AC deck (not committed) at 1 GHz in the operating point of
-the core bench at typical, with odec_term and 50 ohm on each side and no bench capacitance, as the imaginary
-part of the node's admittance. The budget of 250 fF for drains, termination and wiring on chip is met on
-OUTP, whose switches are on, by 8 fF. Without odec_term, with 25 ohm on each side, the figures are 237.5 and
-180.3 fF.
-
-core_fullscale is above its limit at typical and fast, and it is the same on the schematic core, so the
-layout does not cause it (``doc/notes/core-fullscale-high.rst``). The row stays in ``signoff/pending``.
+The whole output node of the layout before, with drains, odec_term and wiring, was measured in a scratch AC
+deck (not committed) at 1 GHz in the operating point of the core bench at typical, with 50 ohm on each side
+and no bench capacitance, as the imaginary part of the node's admittance. It gave 242.1 fF on OUTP (switches
+on) and 184.9 fF on OUTN, against the budget of 250 fF. That deck was not run again for this layout, whose
+output wiring and switch pairs are unchanged.
 
 Design attempts
 ---------------
 
-The layout was brought to the current sizes and then changed step by step. Each step was built, passed
-DRC and LVS, and was extracted with ``signoff run signoff/odec_core.toml --only drc,lvs,pex``. The whole
-output node comes from the scratch AC deck above.
+The trim network of the current schematic was drawn in the steps below. Each step was built and extracted
+with ``signoff run signoff/odec_core.toml --only drc,lvs,pex``. The figures are the wiring capacitances of
+the MSB summing nodes, read as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - MSB summing nodes (fF)
+   * - Sources and sign tenth in the switch row, switch fingers of 4 um
+     - about 39.6 to 41.3, DRC and LVS failed
+   * - Sources beside the cascodes, switch fingers of 2 to 2.5 um
+     - 40.44 to 42.50
+   * - Rails reordered, supply strips of the sources joined over the devices, summing-node drains contacted
+       on the upper 45%
+     - 38.06 to 40.13
+   * - Sources raised to the top of the group, two jumpers on Metal4
+     - 37.87 to 39.94
+   * - Summing-node switches at the inner end, summing node down from the cal cascode
+     - 37.11 to 39.20
+   * - Summing-node drains contacted on the upper 30%
+     - 36.66 to 38.75
+
+In the first step the sources, 5.2 to 5.6 um tall, set the height of the switch row, and every group grew
+3.7 um. The lower groups then reached below the array, the CM risers no longer met their capacitors (LVS
+found CM on bottom plates), substrate ties were out of reach of some devices (LU.b) and two group
+connectors came within 0.21 um of each other on Metal4 (M4.b). Moving the sources beside the cascodes kept
+the group at its old height. The 16 um sign switch and the 8 um trim2 switch have more drain strips on the
+summing node than the old 10 and 5 um ones, and the later steps took back what they added, mostly against
+the sign node, VSS and VBN. Contacting the drains on the upper 30% at first left Metal1 short of its end cap
+over some contacts (M1.c1), because a span ended next to a contact, so the PCell copy now keeps the Metal1
+around every contact that it keeps.
+
+The layout before had been brought to the earlier sizes and then changed step by step. Each step was built,
+passed DRC and LVS, and was extracted in the same way, and the whole output node comes from the scratch AC
+deck above.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +296,7 @@ output node comes from the scratch AC deck above.
      - OUTP and OUTN wiring (fF)
      - MSB summing nodes (fF)
      - Whole OUTP and OUTN (fF)
-   * - Current sizes and CM capacitors, layout as before
+   * - Earlier sizes and CM capacitors, layout as before
      - 69.0 and 73.8
      - 53.5 to 61.8
      - 254.7 and 215.8
@@ -243,7 +325,7 @@ output node comes from the scratch AC deck above.
      - unchanged
      - 242.1 and 184.9
 
-Three DRC failures were met on the way. The narrower binary cascodes put the Metal3 risers of L1 and L0
+Three DRC failures were met on the way to the layout before. The narrower binary cascodes put the Metal3 risers of L1 and L0
 within 0.13 um of their own centre lines, a notch, so a riser close to its line is now joined to it at the
 band. Contacts cut back to part of a finger left Metal1 pieces under the 0.09 um2 minimum area where a
 supply track lay beyond the kept part, so the unit's upper source span starts at 4.45 um and the dummies keep
@@ -258,49 +340,30 @@ The main configuration
 core (capacitance only) and the other blocks from their schematics. ``make check`` and ``make`` build the
 GDS first.
 
-The settle bench was run on the extracted core with ``signoff sim signoff/odec.toml settle --corner CORNER -j 1``
-and on this branch's schematic core, which has no wire estimates, with ``--schematic`` added.
+The settle bench was run on the extracted core of this layout with
+``signoff sim signoff/odec.toml settle --corner typical --out build/sim_settle_typ -j 1``.
 
-.. list-table:: settle at 4 GS/s
+.. list-table:: settle at 4 GS/s, typical, extracted core
    :header-rows: 1
 
-   * - Core
-     - Corner
-     - settle_ps
+   * - settle_ps
      - step_error_rise_lsb
      - step_error_fall_lsb
      - outp_cap_ff
-   * - Extracted layout
-     - typical
-     - 181.3
-     - 0.318
-     - 0.330
-     - 273.0
-   * - Schematic, no wire estimates
-     - typical
-     - 164.2
-     - 0.189
-     - 0.192
-     - 211.5
-   * - Extracted layout
-     - slow
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+   * - 170.6
+     - 0.116
+     - 0.104
+     - 270.1
 
-At slow the post step stops because the flip-flop clock has fewer than four rising edges, the failure of
-``doc/notes/clock-slow-corner.rst``, which does not depend on the core. The settling row is judged at slow
-only, so it stays unmeasured. At typical the extracted core settles 17 ps later than the bare schematic and
-5 ps later than the 176 ps that the schematic with its wire estimates gave before the layout, and its
-full-scale step ends its period 0.32 and 0.33 LSB from its final value against 0.27 and 0.29 LSB then.
-``outp_cap_ff`` is the settle bench's own figure, taken in the top-level operating point with the code held,
-so it is not the same quantity as the whole output node of the table above.
+The row settling (at most 200 ps) reads 170.6 ps there. The same run also simulates the bench at 5 GS/s for
+the row settling_5gs, which it misses with 519.4 ps against at most 160 ps. That row is not a property of
+the core layout and was not looked into here. ``outp_cap_ff`` is the settle bench's own figure, taken in the
+top-level operating point with the code held, so it is not the same quantity as the whole output node above.
 
 Not run
 -------
 
 ``make check`` was not run, nor a whole ``signoff run signoff/odec.toml``. Of the main configuration only the
-settle bench was simulated, at typical and slow. Mismatch was not simulated, and the layout has no process
-gradient, so the common-centroid placement is judged by the centroid check only. Wire resistance was not
-extracted.
+settle bench was simulated, at typical, and the settle bench on the schematic core and at slow were not run
+again for this layout. Mismatch was not simulated, and the layout has no process gradient, so the
+common-centroid placement is judged by the centroid check only. Wire resistance was not extracted.
