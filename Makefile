@@ -5,10 +5,11 @@ COSIM := $(RTL_OUT)/odec_cal_cosim.so
 RTL := rtl/odec_cal_cosim.sv rtl/odec_cal.sv
 NGSPICE_SRC := $(realpath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 STIMULI := $(addprefix benches/stim_,$(addsuffix .inc,convert glitch settle tone53 tone13 inl))
+SPLIT := benches/odec_top_split.inc
 LAYOUT := build/layout/odec_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: $(COSIM) $(STIMULI) $(LAYOUT)
+all: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
 	signoff sim signoff/odec.toml convert --corner typical
 
 # the stock verilator shim shifts an int, which drops output bits 32 and up,
@@ -24,6 +25,9 @@ $(COSIM): $(RTL)
 $(STIMULI) &: meas/stimulus.py meas/codes.py
 	$(PYTHON) meas/stimulus.py benches
 
+$(SPLIT): circuits/odec_top.spice meas/split_supply.py
+	$(PYTHON) meas/split_supply.py circuits/odec_top.spice $@
+
 # the kit's PCells come from its KLayout macros, which KLAYOUT_PATH brings in
 layout: $(LAYOUT)
 
@@ -34,16 +38,27 @@ $(LAYOUT): layout/odec_core.py
 centroid: $(LAYOUT)
 	$(PYTHON) layout/centroid.py
 
-check: $(COSIM) $(STIMULI) $(LAYOUT)
+check: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # convert with the data launch moved 30 ps either way from the benches' 173 ps
-launch: $(COSIM) $(STIMULI)
+launch: $(COSIM) $(STIMULI) $(LAYOUT)
 	mkdir -p build/launch
-	for tlaunch in 1.43e-10 2.03e-10; do for corner in typical slow fast; do \
-	signoff sim signoff/odec.toml convert --corner $$corner --at tlaunch=$$tlaunch | tee build/launch/$$corner-$$tlaunch.log; done; done
+	for tlaunch in 1.43e-10 2.03e-10; do \
+	signoff sim signoff/odec.toml convert --corner typical,slow,fast --at fclk=4e9 --at tlaunch=$$tlaunch -j 3 \
+	--out build/launch/$$tlaunch | tee build/launch/$$tlaunch.log; done
+
+# each block's shortest bench at the crossed corners of cross/odec_cross.toml, four runs at a time
+CROSS_CORNERS := slow_hot fast_cold fast_low_supply slow_high_supply slow_fast_passives fast_slow_passives
+CROSS_BENCHES := startup trim comparator decoder settle
+cross: $(STIMULI) $(LAYOUT)
+	mkdir -p build/cross
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
+	xargs -P 4 -n 2 sh -c 'signoff sim cross/odec_cross.toml $$1 --corner $$0 --out build/cross/$$0-$$1 -j 1 \
+	> build/cross/$$0-$$1.log 2>&1; head -1 build/cross/$$0-$$1.log'
+	$(PYTHON) meas/cross_table.py build/cross
 
 # clock pins, decoder spread, latencies and sampling window at every corner
 decoder:
@@ -52,4 +67,4 @@ decoder:
 clean:
 	rm -rf build
 
-.PHONY: all check layout centroid launch decoder clean
+.PHONY: all check layout centroid launch cross decoder clean

@@ -1,5 +1,5 @@
 ODEC comparator: offset by binary search, preamplifier noise and decision time
-.param calclk=100e6
+.param calclk=250e6
 .param cell=1.27m
 .param vin=0
 .param swap=0

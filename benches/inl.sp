@@ -1,9 +1,9 @@
 ODEC inl: ramp, power-up calibration in the transient, ramp again
-.param per=2n
+.param per=0.5n
 .param tlaunch=173p
 * xspice bridges would cut trtol to 1 and double the timepoints of the analog part
 .option xtrtol=7
-.csparam stop={556*per}
+.csparam stop={1068*per}
 
 .include $ROOT/circuits/odec_top.spice
 .include $ROOT/benches/fixture.inc
@@ -15,10 +15,17 @@ ODEC inl: ramp, power-up calibration in the transient, ramp again
 vvss VSS 0 0
 
 * calibration clock and controls, cmos through 100 ohm
-vcalclk calclks 0 pulse(0 {vdd} 150n 50p 50p 4.95n 10n)
+* the clock starts when the first ramp ends and runs 80 cycles, so the comparator does not toggle
+* under the ramps. reset is synchronous and spans two rising edges. the second ramp waits 150 ns
+* after the last cycle, because the last cell's CM line pulls VBC as it recharges
+.param calper=4n
+.param tcal={76*per}
+.param calpulses=80
+.csparam tread={992*per}
+vcalclk calclks 0 pulse(0 {vdd} {tcal} 50p 50p {calper/2-50p} {calper} {calpulses})
 rcalclk calclks CALCLK 100
-vcalrst CALRST 0 pwl(0 {vdd} 145n {vdd} 145.05n 0)
-vcalstart CALSTART 0 pwl(0 0 152n 0 152.05n {vdd})
+vcalrst CALRST 0 pwl(0 {vdd} {tcal+1.5*calper} {vdd} {tcal+1.5*calper+50p} 0)
+vcalstart CALSTART 0 pwl(0 0 {tcal+2.25*calper} 0 {tcal+2.25*calper+50p} {vdd})
 
 xdut vdd 0 iref clkp clkn d5 d4 d3 d2 d1 d0 outp outn
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 
@@ -30,35 +37,35 @@ tran 100p $&stop 0 500p
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep)
-meas tran caldone find v(caldone) at=1.1e-6
-meas tran trim0 find v(trim0) at=1.1e-6
-meas tran trim1 find v(trim1) at=1.1e-6
-meas tran trim2 find v(trim2) at=1.1e-6
-meas tran trim3 find v(trim3) at=1.1e-6
-meas tran trim4 find v(trim4) at=1.1e-6
-meas tran trim5 find v(trim5) at=1.1e-6
-meas tran trim6 find v(trim6) at=1.1e-6
-meas tran trim7 find v(trim7) at=1.1e-6
-meas tran trim8 find v(trim8) at=1.1e-6
-meas tran trim9 find v(trim9) at=1.1e-6
-meas tran trim10 find v(trim10) at=1.1e-6
-meas tran trim11 find v(trim11) at=1.1e-6
-meas tran trim12 find v(trim12) at=1.1e-6
-meas tran trim13 find v(trim13) at=1.1e-6
-meas tran trim14 find v(trim14) at=1.1e-6
-meas tran trim15 find v(trim15) at=1.1e-6
-meas tran trim16 find v(trim16) at=1.1e-6
-meas tran trim17 find v(trim17) at=1.1e-6
-meas tran trim18 find v(trim18) at=1.1e-6
-meas tran trim19 find v(trim19) at=1.1e-6
-meas tran trim20 find v(trim20) at=1.1e-6
-meas tran trim21 find v(trim21) at=1.1e-6
-meas tran trim22 find v(trim22) at=1.1e-6
-meas tran trim23 find v(trim23) at=1.1e-6
-meas tran trim24 find v(trim24) at=1.1e-6
-meas tran trim25 find v(trim25) at=1.1e-6
-meas tran trim26 find v(trim26) at=1.1e-6
-meas tran trim27 find v(trim27) at=1.1e-6
+meas tran caldone find v(caldone) at=$&tread
+meas tran trim0 find v(trim0) at=$&tread
+meas tran trim1 find v(trim1) at=$&tread
+meas tran trim2 find v(trim2) at=$&tread
+meas tran trim3 find v(trim3) at=$&tread
+meas tran trim4 find v(trim4) at=$&tread
+meas tran trim5 find v(trim5) at=$&tread
+meas tran trim6 find v(trim6) at=$&tread
+meas tran trim7 find v(trim7) at=$&tread
+meas tran trim8 find v(trim8) at=$&tread
+meas tran trim9 find v(trim9) at=$&tread
+meas tran trim10 find v(trim10) at=$&tread
+meas tran trim11 find v(trim11) at=$&tread
+meas tran trim12 find v(trim12) at=$&tread
+meas tran trim13 find v(trim13) at=$&tread
+meas tran trim14 find v(trim14) at=$&tread
+meas tran trim15 find v(trim15) at=$&tread
+meas tran trim16 find v(trim16) at=$&tread
+meas tran trim17 find v(trim17) at=$&tread
+meas tran trim18 find v(trim18) at=$&tread
+meas tran trim19 find v(trim19) at=$&tread
+meas tran trim20 find v(trim20) at=$&tread
+meas tran trim21 find v(trim21) at=$&tread
+meas tran trim22 find v(trim22) at=$&tread
+meas tran trim23 find v(trim23) at=$&tread
+meas tran trim24 find v(trim24) at=$&tread
+meas tran trim25 find v(trim25) at=$&tread
+meas tran trim26 find v(trim26) at=$&tread
+meas tran trim27 find v(trim27) at=$&tread
 print caldone trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 > inl_trim.txt
 rusage totcputime
 let timepoints = length(time)

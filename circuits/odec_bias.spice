@@ -16,7 +16,8 @@ xcn1 VBN VSS cap_cmim w=40u l=40u
 xcn2 VBN VSS cap_cmim w=40u l=40u
 
 * cascode gate
-* a cascode at cell density on a resistor drop, so every unit drain sits near 0.24 V
+* a cascode at cell density on a resistor drop, so every unit drain sits near 0.19 V at typical
+* and 0.15 V at slow, where the cell cascodes keep 0.13 V to the switch source
 * 200 uA keeps the node near 1.6 kohm, so cascode kickback settles within a few ns
 xbs pgate VBN VSS VSS sg13_lv_nmos w=13.16u l=0.3u ng=4
 xbp pgate pgate VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4

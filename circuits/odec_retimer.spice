@@ -33,7 +33,9 @@ cwm1 MP VSS 0.5f
 * wire estimate
 cwm2 MN VSS 0.5f
 
-* slave tail, 140 uA per unit
+* slave tail, 175 uA per unit
+* the slave sets how fast the driver and the switch gates move at the slow corner, where its
+* tail runs near triode
 xstail ST VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
 
 * slave clock steering, transparent while ck is high
@@ -48,7 +50,7 @@ xsin2 SP MN SA VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 xskeep1 SN SP SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 xskeep2 SP SN SB VSS sg13_lv_nmos w={size*2.4u} l=0.13u ng={2*units}
 
-* slave loads, 0.45 V swing
+* slave loads, about 0.55 V swing
 xsload1 VDD SP VSS rppd w={size*0.5u} l=6.75u
 xsload2 VDD SN VSS rppd w={size*0.5u} l=6.75u
 

@@ -110,11 +110,13 @@ each case. Each finding below carries its fix or its state.
        with the switch gates and drew their charge through the on switch.
      - serious
      - A switch driver after the slave latch, switches at 3.5 um a unit, cascodes halved, the master at
-       full current (doc/notes/output-tail-after-steps.rst). The step is 0.27 and 0.29 LSB off at
-       typical (signoff sim, schematic).
+       full current (doc/notes/output-tail-after-steps.rst), then a lower VBC with a replica switch in the
+       reference leg and the slave at 175 uA a unit for the slow corner
+       (doc/notes/slow-corner-settling.rst). The step is 0.12 and 0.10 LSB off at typical on the extracted
+       core (signoff sim).
      - the settle bench prints the step's error at the sampling point in each direction
-       (``step_error_*``) and the move ahead of the step (``step_precursor_lsb``); convert_typical.
-       Slow and fast not run yet.
+       (``step_error_*``) and the move ahead of the step (``step_precursor_lsb``); convert at every
+       corner; settling at slow.
    * - F2
      - Every 4 GS/s row at slow. The flip-flop clock swings 0.53 V at ss, 1.08 V, -20 C, and the decoder
        spread is 70, 139 and 52 ps at typical, slow and fast against 60 ps.
@@ -129,35 +131,42 @@ each case. Each finding below carries its fix or its state.
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
-     - The switch driver keeps the slave's kick off the switch gates. 17 mV at typical (signoff sim,
-       schematic).
+     - The switch driver keeps the slave's kick off the switch gates. 14 mV at typical (signoff sim,
+       schematic core without wire estimates).
      - settle prints ``ripple_mv``.
    * - F4
      - Power at typical, 72.3 mW against 80 mW before the fixes of F1 and F2 add current.
      - moderate
-     - The slave and its clock pins were made lighter and the clock leaves rescaled. 78.9 mW at typical
-       with the driver (CI run of b76495d, schematic). Power by block is not printed yet.
-     - power bench at typical.
+     - Not met. The power bench now gives each kind of block its own supply and prints its share. With the
+       clock tree of F2 and the slow-corner repair of C1 the converter takes 90.7 mW at typical: retimers
+       42.9, clock 22.2, decoder 9.7, output 12.0, comparator with the reference cell 1.8, trim sources
+       1.2, bias 0.8 (signoff sim, extracted core). Every retimer or clock current that gives power back at
+       typical costs 0.1 to 0.4 LSB of settling at slow (doc/notes/slow-corner-settling.rst).
+     - power bench at typical (``total_mw`` and one figure for each block).
    * - F5
      - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.
      - serious for landing
-     - Not fixed yet.
-     - the CI wall time in the README.
+     - The inl bench ramps on a 2 GHz clock of its own (4,658 timepoints for the first ramp against 6,991
+       at 500 MHz, levels within 0.014 LSB of the 500 MHz run at typical) and calibrates at 250 MHz
+       instead of 100 MHz. Timepoints are spent after each source corner, so the ramp rate and not the
+       length of the calibration sets the cost. The whole CI run is still over 45 minutes.
+     - the CI wall time and each bench's CPU time in the README.
    * - F6
      - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at
        1 GHz, so the gate followed the summing node.
      - moderate
      - 1 pF of MIM on each CM line in odec_core and a 20 um pull-up in odec_caldrv. The step is 0.00 LSB
-       off one period after it at typical (signoff sim, schematic).
-     - settle (``step_error_*_next_lsb``) at typical; slow not run yet.
+       off one period after it at typical and slow (signoff sim, extracted core).
+     - settle (``step_error_*_next_lsb``) at typical and slow.
    * - F7
      - Trim range at slow. The 2 um sign switch drops 90 mV, steps come out at 0.084 to 0.39 LSB against
        0.125 to 0.5, and code 0 sits 0.06 to 0.14 LSB below the reference cell.
      - moderate
      - Switches of 16, 8, 4 and 2.5 um, the 2/8 and 1/8 sources as stacks of unit-width fingers, and the
-       sign unit and trim sources at 1.1 units to make up for the 9% that the summing node takes of every
-       switched current. Code 0 sits 0.10 LSB above the reference cell, and the reference leg of
-       odec_bias was widened to hold the full scale (doc/notes/trim-steps.rst).
+       trim sources at 1.1 units to make up for the part of every switched current that the summing node
+       takes. The sign unit is a plain array unit with a tenth of a unit beside it (four 5.2 um fingers in
+       series), and the 4/8 source is 5.6 um, so that every step holds within 10% at every corner after the
+       VBC change of C1. Code 0 sits 0.09 to 0.10 LSB above the reference cell (doc/notes/trim-steps.rst).
      - the trim bench (``trim_step_error``, ``trim_range_low``, ``trim_range_high``,
        ``trim_switch_drop``) at every corner, schematic; figures in doc/calibration_benches.rst.
    * - F8
@@ -172,8 +181,9 @@ each case. Each finding below carries its fix or its state.
      - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
        because Verilator zeroes its registers.
      - moderate
-     - Not fixed yet.
-     - inl bench and the Icarus reset test; not built.
+     - The inl bench starts CALCLK before reset falls and holds reset over its first two rising edges,
+       and the ports table says that CALCLK must run during reset.
+     - inl bench; the Icarus reset test is not built.
 
 Switch driver
 -------------
@@ -198,9 +208,12 @@ and the calibration pull-down of the 1 pF CM lines were found right.
        end of its period and settles in 214 ps, because the slave tail is in triode (0.17 V) and the slave
        output still rises by 24 mV over the last 75 ps, which the driver passes on.
      - serious
-     - Not fixed yet. More headroom for the slave tail at ss (its clock switches were narrowed to 2.4 um
-       a unit) or a driver that switches fully before the slave's last 10%.
-     - settle at slow, once the flip-flop clock works there.
+     - The cell cascodes kept 0.105 V at slow and passed the switch source's dip to the summing node. VBC
+       is lower and a replica switch in odec_bias's reference leg keeps full scale, and the slave runs at
+       175 uA a unit: 0.35 and 0.31 LSB with an ideal clock (scratch, schematic); 0.88 and 0.80 LSB with
+       the clock tree and the extracted core, where the decoder spread latches mixed words
+       (doc/notes/slow-corner-settling.rst).
+     - settle at slow.
    * - C2
      - The flip-flop clock at slow. CKM1 stays near 0 V through the settle bench, so every retimer tail is
        starved. Scaling the leaves to the lighter pins keeps their fanout and cannot mend it.

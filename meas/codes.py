@@ -52,7 +52,7 @@ def tone_sequence(cycles):
 
 INL_WARMUP = 4
 INL_BURST = [0] * INL_WARMUP + list(range(CODES)) + [0] * 4
-INL_GAP = 408
+INL_GAP = 920
 
 
 def inl_sequence():

@@ -8,7 +8,7 @@ from codes import CODES, INL_BURST, INL_WARMUP
 from common import END_OF_PERIOD, align, main, period_ends, record, run_folder
 from dac import MeasureError, crossings, endpoint_linearity
 
-PERIOD = 2e-9
+PERIOD = 0.5e-9
 CELLS = 7
 
 

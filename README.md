@@ -102,7 +102,7 @@ convert at every corner with the data launch moved 30 ps either way.
 | TRIM0..TRIM27 | input | four bits a MSB cell (TRIM[4k+3:4k] for cell k+1, bit 3 the sign), two's complement, static after calibration |
 | CALSEL0..CALSEL6 | input | one-hot, routes MSB cell k+1 to SENSE; all low in operation |
 | SWAP | input | exchanges the comparator inputs |
-| CALCLK | input | 100 MHz CMOS calibration clock; the comparator evaluates while it is low |
+| CALCLK | input | CMOS calibration clock, 100 MHz nominal and at most 250 MHz, the rate that the inl bench simulates; the comparator evaluates while it is low. It must run during reset: odec_cal takes its reset synchronously, so reset must be held over at least two rising edges |
 | CMPOUT | output | CMOS decision, held until the next evaluation. With SWAP low it is high when SENSE is below SENSEREF (cell current above the reference). The swap acts at the comparator inputs only, so CMPOUT inverts when SWAP is high, and odec_cal takes CMPOUT xor SWAP as its decision |
 
 ## Layout of the repository
