@@ -38,9 +38,13 @@ $(LAYOUT): layout/odec_core.py
 centroid: $(LAYOUT)
 	$(PYTHON) layout/centroid.py
 
+# the configurations run side by side, because the core's DRC and LVS use one core each
 check: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check; pids=""; for config in $(CONFIGS); do \
+	signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # convert with the data launch moved 30 ps either way from the benches' 173 ps

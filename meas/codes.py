@@ -39,7 +39,8 @@ def settle_sequence(hold=8):
     return [0] * hold + [CODES - 1] * hold + [0] * hold
 
 
-CONVERT = {"warmup": [0] * 4, "codes": convert_order(), "tail": [0] * 6}
+# eight periods of warm-up, because the flip-flop clock takes about six to settle at the slow corner
+CONVERT = {"warmup": [0] * 8, "codes": convert_order(), "tail": [0] * 6}
 TONE_WARMUP = 8
 TONE_RECORD = 128
 SETTLE_HOLD = 8
