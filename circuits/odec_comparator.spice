@@ -35,9 +35,11 @@ xckp clkb CALCLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 xckn clkb CALCLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * strongarm latch
+* a wide input pair, because the preamplifier gains only about 2.3 at the fast corner and
+* 4u left 13.8 mV of offset at 3 sigma there
 xltail ltail clkb VSS VSS sg13_lv_nmos w=4u l=0.13u
-xlin1 dm prem ltail VSS sg13_lv_nmos w=4u l=0.2u      $ offset divided by preamp gain
-xlin2 dp prep ltail VSS sg13_lv_nmos w=4u l=0.2u
+xlin1 dm prem ltail VSS sg13_lv_nmos w=48u l=0.2u ng=12     $ offset divided by preamp gain
+xlin2 dp prep ltail VSS sg13_lv_nmos w=48u l=0.2u ng=12
 xlnx1 setb rstb dm VSS sg13_lv_nmos w=2u l=0.13u
 xlnx2 rstb setb dp VSS sg13_lv_nmos w=2u l=0.13u
 xlpx1 setb rstb VDD VDD sg13_lv_pmos w=2u l=0.13u

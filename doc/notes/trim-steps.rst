@@ -32,8 +32,8 @@ Fix
 * Every switched source is built from fingers of one width at the units' length, and the 2/8 and 1/8
   sources are two and four such fingers in series. The stacks carry 1.2% and 1.9% more than their ratio at
   slow and 0.7% and 1.4% more at typical and fast.
-* The sign unit and the trim sources are 1.1 units (5.5 um fingers), so that each delivers its share
-  of an LSB at SENSE after the 9% loss. The sign unit must scale with the trim sources, because the step
+* The sign unit and the trim sources are 1.1 units (5.5 um fingers; later a plain unit with a tenth
+  beside it, see below), so that each delivers its share of an LSB at SENSE after the 9% loss. The sign unit must scale with the trim sources, because the step
   from code -1 to code 0 is the sign unit less the three trim sources. Code 0 then sits 0.10 LSB above the
   reference cell, and the range is -0.93 to +0.99 LSB.
 * The switches were widened until the largest drop at slow is under 20 mV: 16 um for the sign unit, 8, 4
@@ -105,3 +105,40 @@ a step between neighbouring codes against 1/8 LSB.
 
 The last row was simulated before the reference leg was widened. The figures of the design at every
 corner are in doc/calibration_benches.rst.
+
+Lower summing node
+------------------
+
+For settling at the slow corner VBC was lowered, so the summing node sits at 0.153 V at slow and 0.189 V at
+typical (doc/notes/slow-corner-settling.rst). The units' drain conductance then takes a larger and more
+corner-dependent share of a switched current, and an 11 um sign unit does not fit the common-centroid array
+of 10 um units. The sign unit is now a plain array unit, and the tenth of a unit that it needs is a stack of
+series fingers beside the trim sources. The rows below are trim bench runs at slow / typical / fast with the
+lower VBC (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Step error
+     - Range at slow (LSB)
+   * - VBC resistor 10 um, 11 um sign unit
+     - 17.8% / 12.4% / not run
+     - -0.88 to +0.90
+   * - VBC resistor 13 um, 11 um sign unit
+     - 10.5% / 4.7% / not run
+     - -0.91 to +0.96
+   * - plain sign unit and five 5.5 um fingers in series beside it
+     - 14.0% / 8.6% / 5.8%
+     - -0.91 to +0.95
+   * - four 5.5 um fingers
+     - 10.5% / 11.4% / 13.9%
+     - -0.91 to +0.98
+   * - four 5.2 um fingers, 4/8 source 5.6 um
+     - 9.9% / 8.6% / 9.1%
+     - -0.91 to +0.98
+
+The sign step is the sign unit less the three trim sources, so the stack's tenth moves it by one part in
+eight of a step for each 1% of a unit. With four 5.5 um fingers the step from code -1 to code 0 was 0.132 /
+0.139 / 0.142 LSB, and the 4/8 source, a single 5.5 um finger, gave a step from code 3 to code 4 of only
+0.112 LSB at slow. The last row is the circuit.
