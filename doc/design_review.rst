@@ -123,9 +123,15 @@ each case. Each finding below carries its fix or its state.
        holds half duty at every corner, and larger trunk and leaves swing the pins -0.003 to 1.12 V at
        slow with 71 and 63 ps edges and 2.6 ps of skew (doc/notes/clock-slow-corner.rst). With real
        flip-flops as its load the decoder spread reads 77, 219 and 52 ps, and its power and the clock's
-       are 10.0 and 21.8 mW at typical against 10.0 and 15.2 mW before.
-     - decoder bench at every corner (signoff sim, schematic); convert at slow reads 64 wrong codes, worst
-       8.1 LSB, full scale 9.76 mA.
+       are 10.0 and 21.8 mW at typical against 10.0 and 15.2 mW before. The decoder spread is open. Its
+       causes (splitter rails 22 to 40 ps apart at slow, XOR pulses when two Gray bits of one XOR change
+       together, and/or terms built differently on the two rails) and the attempts on it are in
+       doc/notes/decoder-spread.rst. Symmetric multiplexers in the thermometer brought the spread at slow
+       to 142 ps at 13.5 mW against 10.0 mW, and were not taken.
+     - decoder bench at every corner (``make decoder``, signoff sim, schematic), which prints the spread,
+       the spread within one word pair, the latencies, the window offset and the flip-flop bits read wrong;
+       convert at slow reads 64 wrong codes, worst 8.1 LSB, full scale 9.76 mA on the schematic core, and
+       64 wrong codes, worst 1287 LSB, full scale -0.28 mA with the extracted core (not traced).
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
