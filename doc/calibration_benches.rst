@@ -39,7 +39,7 @@ back in calibration, which changes every trim line. ``meas/trim.py`` prints:
    * - ``settle_ns``
      - time until SENSE - SENSEREF is within a quarter of a trim step after the whole-word change
    * - ``trim_pass``
-     - 1 when every figure meets its budget (10%, -0.85 and +0.85 LSB, 20 mV, half a 100 MHz CALCLK period)
+     - 1 when every figure meets its budget (10%, -0.85 and +0.85 LSB, 20 mV, half a 250 MHz CALCLK period, the inl bench's)
 
 .. list-table:: Cell 1 against the reference cell at SENSE, in LSB
    :header-rows: 1
@@ -158,7 +158,7 @@ Comparator
 ``benches/comparator.sp`` drives SENSE and SENSEREF of odec_comparator with the cell and reference currents
 (1.27 mA each) and 300 fF and 50 fF of sense line capacitance, and takes the tail bias from VBT of
 odec_bias. The input ``vin`` is SENSE - SENSEREF at the nominal 200 ohm, set as a current difference, so
-the sense resistors' mismatch counts as offset. CALCLK is a parameter, ``calclk``, whose default of 100 MHz
+the sense resistors' mismatch counts as offset. CALCLK is a parameter, ``calclk``, whose default of 250 MHz
 is the calibration clock of ``benches/inl.sp``.
 
 * The offset is found by a binary search over +-20 mV in 12 steps. Each step is a transient of two
@@ -172,6 +172,10 @@ is the calibration clock of ``benches/inl.sp``.
 * The decision time runs from the falling CALCLK edge to CMPOUT crossing half the supply, with the input
   1.5 mV either side of the trip point found by the search, in both directions.
 
+The StrongARM input pair was widened from 4 um to 48 um for the offset at fast
+(doc/notes/comparator-offset-fast.rst). With it, over five fixed-seed samples at each corner at a 250 MHz
+CALCLK (``signoff sim signoff/odec.toml comparator --corner C --samples 5``, schematic):
+
 .. list-table:: Comparator, five fixed-seed samples at each corner
    :header-rows: 1
 
@@ -179,32 +183,21 @@ is the calibration clock of ``benches/inl.sp``.
      - Typical
      - Slow
      - Fast
-   * - offset, samples 1 to 5 (mV)
-     - -1.24, 1.63, 0.13, 0.57, 0.13
-     - -1.88, 0.90, 0.31, 0.33, 0.62
-     - 4.94, 6.35, -0.90, 3.29, -2.70
    * - offset at 3 sigma about the mean
-     - 3.3 mV
-     - 3.4 mV
-     - 13.8 mV
-   * - residual after the swap
-     - -0.50 to 0.19 mV
-     - -0.50 to 0.18 mV
-     - -0.44 to 0.40 mV
-   * - preamplifier gain, nominal
-     - 4.8
-     - 5.5
-     - 2.8
-   * - noise estimate, nominal (samples)
-     - 0.31 mV (0.30 to 0.31)
-     - 0.28 mV (0.28 to 0.29)
-     - 0.39 mV (0.38 to 0.51)
+     - 5.4 mV
+     - 5.1 mV
+     - 8.1 mV
+   * - noise estimate, nominal
+     - 0.25 mV
+     - 0.25 mV
+     - 0.34 mV
    * - decision time, nominal
-     - 0.42 ns
-     - 0.76 ns
-     - 0.29 ns
+     - 0.49 ns
+     - 0.90 ns
+     - 0.33 ns
 
-The offset at fast misses its budget (doc/notes/comparator-offset-fast.rst).
+The table of the first circuit (4 um StrongARM pair, 100 MHz CALCLK) gave 3.3, 3.4 and 13.8 mV at 3 sigma,
+with a nominal preamplifier gain of 4.8, 5.5 and 2.8 at typical, slow and fast.
 
 Bias start-up
 -------------

@@ -1,24 +1,27 @@
-"""Table of the crossed-corner runs of make cross, from the first line that signoff sim prints for each run."""
+"""Table of the crossed-corner runs of make cross: chosen figures of each bench at each corner."""
 
 import re
 import sys
 from pathlib import Path
 
 FIGURES = {
-    "startup": ["startup_ns"],
+    "startup": ["startup_ns", "loop_gain"],
     "trim": ["step_error_pct", "range_low_lsb", "range_high_lsb", "switch_drop_mv"],
     "comparator": ["offset_mv", "noise_mv", "decision_ns"],
     "decoder": ["dec_spread_ps", "ck_swing", "ck_rise_ps", "window_offset_ps", "ff_errors"],
     "settle": ["settle_ps", "step_error_rise_lsb", "step_error_fall_lsb"],
 }
+LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def parse(line):
-    """The figures of one 'BENCH CORNER: name=value, ...' line, or the reason the run gave none."""
-    head, _, rest = line.partition(": ")
-    if "=" not in rest:
-        return None, rest.strip()
-    return dict(re.findall(r"(\w+)=([-+\d.eE]+)", rest)), ""
+def figures_of(folder, corner, bench, first_line):
+    """Figures from the first line that signoff sim printed, then from the run's own logs."""
+    figures = dict(re.findall(r"(\w+)=([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:,|$)", first_line.partition(": ")[2]))
+    run = Path(folder) / f"{corner}-{bench}" / "spec" / bench / corner
+    for name in ("run.log", "post.log"):
+        if (run / name).is_file():
+            figures.update(LINE.findall((run / name).read_text()))
+    return figures
 
 
 def main(folder):
@@ -27,13 +30,14 @@ def main(folder):
     for log in sorted(Path(folder).glob("*.log")):
         corner, _, bench = log.stem.partition("-")
         lines = log.read_text().splitlines()
-        figures, reason = parse(lines[0]) if lines else (None, "no output")
-        if figures is None:
+        first = lines[0] if lines else "no output"
+        figures = figures_of(folder, corner, bench, first)
+        wanted = [name for name in FIGURES.get(bench, []) if name in figures]
+        if not wanted or "=" not in first.partition(": ")[2].split(",")[0]:
             failed = True
-            rows.append((corner, bench, "not measured: " + reason))
+            rows.append((corner, bench, "not measured: " + first.partition(": ")[2].strip()))
             continue
-        wanted = [name for name in FIGURES.get(bench, []) if name in figures] or sorted(figures)[:4]
-        rows.append((corner, bench, ", ".join(f"{name} {figures[name]}" for name in wanted)))
+        rows.append((corner, bench, ", ".join(f"{name} {float(figures[name]):.4g}" for name in wanted)))
     if not rows:
         raise SystemExit(f"error: no runs in {folder}")
     print("| Corner | Bench | Figures |\n|---|---|---|")

@@ -106,7 +106,7 @@ def measure():
     _, _, op_error = step_figures(op_levels)
     drop = max(switch_drop(row, code) for rows in (cal, on) for row, code in zip(rows, CODES))
     settle = settle_figure(folder / "trim_tran.dat")
-    half_period = 0.5 / float(os.environ.get("SIGNOFF_CALCLK", "100e6"))
+    half_period = 0.5 / float(os.environ.get("SIGNOFF_CALCLK", "250e6"))
 
     figures = {}
     for code, cal_level, op_level in zip(CODES, cal_levels, op_levels):

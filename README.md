@@ -25,70 +25,95 @@ eight-unit reference cell by a comparator and a binary search in logic.
 
 ## Results
 
-Every figure below is from the schematic, with wire-estimate capacitors on the core, simulated in ngspice
-with the PDK's models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
-`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The last column says whether
-the row is met at that corner; a row is signed off only when it is met at all of its corners, and
-`signoff/pending` lists every row that is not.
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
-models. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit b76495d; "sim" is
-`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. The trim, comparator and bias
-start-up rows are `signoff sim` runs on the circuits with the trim network of doc/notes/trim-steps.rst and
-the widened reference leg, and the rows above them were not run again after that change
-(doc/calibration_benches.rst). The last column says whether the row is met at that corner; a row is signed
-off only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
+The core (unit array, trim sources, switch pairs, cascodes) is drawn by `layout/odec_core.py` and every
+bench of `signoff/odec.toml` simulates it extracted (capacitance only), with the other blocks from their
+schematics. "sim" is `signoff sim signoff/odec.toml BENCH --corner CORNER` on commit c3573cd's circuits; "CI"
+is the `signoff run` of `.ci/run` (figures from it are marked so). A row is signed off only when it is met
+at all of its corners, and `signoff/pending` lists every row that is not.
 
-| Row | Limit | Figure | Corner | Run | Met |
+| Row | Limit | Figure | Corner | Source, run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.18 LSB, full scale 9.99 mA | typical | CI | yes |
-| convert | 0 wrong codes | 0 wrong, worst 0.15 LSB, full scale 10.16 mA | fast | CI | yes |
-| convert | 0 wrong codes | not measured: the flip-flop clock misses edges | slow | CI | no |
-| sfdr | at least 34 dBc | 45.0 and 45.4 dBc (SNDR 36.1 dB at typical) | typical, fast | CI | yes |
-| glitch | at most 1 pV.s | 0.23 and 0.23 pV.s against the settled waveforms (0.70 pV.s against a plain step at typical, sim) | typical, fast | CI | yes |
-| sfdr, glitch | | not measured: the flip-flop clock misses edges | slow | CI | no |
-| settling | at most 200 ps at slow | not measured at slow, where the flip-flop clock misses edges; 176 ps at typical and 160 ps at fast | slow; typical, fast | CI; sim | no |
-| power | at most 80 mW | 78.9 mW | typical | CI | yes |
-| inl | at most 0.5 LSB | after calibration 0.039 to 0.142 LSB over five samples at each corner (before calibration 0.095 to 0.283 LSB) | typical, slow, fast | CI | yes |
-| dnl | at most 0.5 LSB | after calibration 0.051 to 0.155 LSB over the same samples | typical, slow, fast | CI | yes |
-| every 5 GS/s stretch row | | convert 0 wrong at fast (worst 0.41 LSB) but all 64 wrong at typical (doc/notes/five-gigahertz-typical.rst); slow not measured; power 74.5 mW | | CI | no |
+| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.13 LSB, full scale 9.96 mA | typical | extracted, sim | yes |
+| convert | 0 wrong codes | 64 wrong: the decoder spread of 219 ps latches mixed words | slow | extracted, sim | no |
+| sfdr | at least 34 dBc | 43.3 dBc (SNDR 34.1 dB) | slow | extracted, sim | yes |
+| glitch | at most 1 pV.s | 0.16 pV.s, cell delays 73.0 to 79.4 ps | slow | extracted, sim | yes |
+| settling | at most 200 ps | 217 ps, step 0.88 / 0.80 LSB off at 200 ps | slow | extracted, sim | no |
+| power | at most 80 mW | 90.7 mW | typical | extracted, sim | no |
+| inl, dnl | at most 0.5 LSB | 0.070 and 0.070 LSB after calibration, 0.082 and 0.069 LSB before, no mismatch | slow | extracted, sim | yes |
+| trim_step_error | at most 10% | 8.6%, 9.9%, 9.1% | typical, slow, fast | schematic, sim | yes |
+| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.91 to +0.99, -0.91 to +0.98, -0.91 to +0.98 LSB | typical, slow, fast | schematic, sim | yes |
+| comparator_offset | within 10 mV at 3 sigma | 5.4, 5.1, 8.1 mV over five samples | typical, slow, fast | schematic, sim | yes |
+| comparator_noise | at most 0.5 mV rms | 0.25, 0.25, 0.34 mV (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, sim | yes |
+| comparator_decision | at most 2 ns | 0.49, 0.90, 0.33 ns at 1.5 mV past the trip point | typical, slow, fast | schematic, sim | yes |
+| bias_startup | at most 1 us | 95, 124, 110 ns from the start of a 100 ns supply ramp | typical, slow, fast | schematic, sim | yes |
+| core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, signoff run | yes |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
-| trim_step_error | at most 10% | 5.5%, 5.6%, 6.5% (steps 0.120 to 0.133 LSB against 0.125) | typical, slow, fast | sim | yes |
-| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.93 to +0.99, -0.93 to +0.99, -0.93 to +0.98 LSB | typical, slow, fast | sim | yes |
-| trim_switch_drop | at most 20 mV at slow | 17.3 mV | slow | sim | yes |
-| comparator_offset | within 10 mV at 3 sigma, five samples | 3.3 and 3.4 mV; 13.8 mV at fast | typical, slow; fast | sim | no |
-| comparator_noise | at most 0.5 mV rms | 0.31, 0.28, 0.39 mV (estimate from .noise of the preamplifier) | typical, slow, fast | sim | yes |
-| comparator_decision | at most 5 ns | 0.42, 0.76, 0.29 ns at 1.5 mV past the trip point | typical, slow, fast | sim | yes |
-| bias_startup | at most 1 us | 95, 124, 110 ns from the start of a 100 ns supply ramp | typical, slow, fast | sim | yes |
 
-At typical a full-scale step is 0.27 LSB (rising) and 0.29 LSB (falling) from its final value at the end of
-its period, 200 ps after the flip-flop clock edge, and 0.00 LSB one period later; the output moves 0.12 LSB
-in the period before a full-scale step, and carries 17 mV of clock ripple with the code held (settle bench,
-sim). The ten cells' delays from their flip-flop clock to the crossing of their switch gates lie between 58.7
-and 65.3 ps (glitch bench, sim), the one-unit cell being the slowest.
+At typical a full-scale step is 0.12 and 0.10 LSB off at the end of its period on the extracted core, and
+the held-code clock ripple is 14 mV (settle bench, sim). The switching cell alone, with an ideal flip-flop
+clock, settles to 0.35 / 0.31 LSB at slow (doc/notes/slow-corner-settling.rst); with the real clock tree at
+slow the decoder spread decides the figure (doc/notes/decoder-spread.rst).
 
-Only the core is drawn so far. Its layout, sign-off configuration (`signoff/odec_core.toml`) and extracted
-figures are described in `doc/notes/core-layout.rst`. The wire-estimate capacitors left
-`circuits/odec_core.spice` with the layout, and every bench of `signoff/odec.toml` now runs the extracted
-core (capacitance only) with the other blocks from their schematics. Of those benches only settle has been
-run on the extracted core so far (`doc/notes/core-layout.rst`).
+Power by block at typical, from the power bench's own supply for each kind of block (extracted core, sim):
 
-## Use
+| Block | Power (mW) |
+|---|---|
+| retimers (master, slave, switch driver) | 42.9 |
+| clock receiver, replica and tree | 22.2 |
+| output current (termination and bench load) | 12.0 |
+| decoder | 9.7 |
+| comparator and reference cell | 1.8 |
+| core (trim sources off the summing node) | 1.2 |
+| bias | 0.8 |
+| total | 90.7 |
 
-    make          # builds the calibration logic for d_cosim and runs the convert bench at typical
-    make layout   # draws the core, build/layout/odec_core.gds, with the PDK's KLayout PCells
-    make centroid # compares the centroids of the core's matched groups in that GDS
-    make check    # tests of meas/ and layout/, then signoff run on every configuration in signoff/, then signoff/pending
+### Data launch
 
-`signoff` is the project's sign-off tool and must be on the PATH, with ngspice, Verilator and the IHP SG13G2
-PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages
-it needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
+`make launch` runs convert at every corner with the data launched 30 ps before and after the benches' 173 ps.
 
-The CI run of commit b76495d (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,868 s, of which the
-fifteen inl runs (about 19,600 timepoints each) take most, against the 30-minute aim. It ended `SIGNOFF OPEN`.
+LAUNCH_TABLE
 
-Other targets: `make decoder` prints, at each corner, the swing, edges and skew of the clock at the flip-flop pins, the decoder spread and latency, the replica and clock latency, the sampling edge against the window centre and both blocks' power, and `make launch` repeats
-convert at every corner with the data launch moved 30 ps either way.
+### Crossed corners
+
+`make cross` runs each block's shortest bench once at corners outside the locked three, from
+`cross/odec_cross.toml`: slow process at 85 C (slow_hot), fast process at -20 C (fast_cold), fast process at
+1.08 V and 85 C (fast_low_supply), slow process at 1.32 V and -20 C (slow_high_supply), and the passives at
+the opposite extreme of the transistors (slow_fast_passives: ss with bcs resistors and capacitors;
+fast_slow_passives: ff with wcs). Figures are from the extracted core and the schematics of the other blocks,
+one run each. The misses are listed in `signoff/pending` under `cross:`.
+
+| Corner | Bench | Figures |
+|---|---|---|
+| fast_cold | comparator | offset_mv 0.04395, noise_mv 0.2591, decision_ns 0.2706 |
+| fast_cold | decoder | dec_spread_ps 49.65, ck_swing 1.417, ck_rise_ps 33.46, window_offset_ps -6.766, ff_errors 0 |
+| fast_cold | settle | settle_ps 156, step_error_rise_lsb 0.02472, step_error_fall_lsb 0.0259 |
+| fast_cold | startup | startup_ns 106.7, loop_gain 0.2482 |
+| fast_cold | trim | step_error_pct 14.51, range_low_lsb -0.9333, range_high_lsb 1.02, switch_drop_mv 8.31 |
+| fast_low_supply | comparator | offset_mv 0.01465, noise_mv 0.3813, decision_ns 0.4381 |
+| fast_low_supply | decoder | dec_spread_ps 75.23, ck_swing 1.154, ck_rise_ps 51.89, window_offset_ps -1.061, ff_errors 0 |
+| fast_low_supply | settle | settle_ps 165.7, step_error_rise_lsb 0.1047, step_error_fall_lsb 0.107 |
+| fast_low_supply | startup | startup_ns 99.85, loop_gain 0.424 |
+| fast_low_supply | trim | step_error_pct 9.721, range_low_lsb -0.8779, range_high_lsb 0.9105, switch_drop_mv 14.02 |
+| fast_slow_passives | comparator | offset_mv 0.6201, noise_mv 0.4293, decision_ns 0.3414 |
+| fast_slow_passives | decoder | dec_spread_ps 52.24, ck_swing 1.401, ck_rise_ps 37.18, window_offset_ps -4.126, ff_errors 0 |
+| fast_slow_passives | settle | settle_ps 170.9, step_error_rise_lsb 0.1292, step_error_fall_lsb 0.1328 |
+| fast_slow_passives | startup | startup_ns 106.2, loop_gain 0.2604 |
+| fast_slow_passives | trim | step_error_pct 13.8, range_low_lsb -0.9228, range_high_lsb 0.9939, switch_drop_mv 10.31 |
+| slow_fast_passives | comparator | offset_mv -0.03418, noise_mv 0.2502, decision_ns 0.8299 |
+| slow_fast_passives | decoder | dec_spread_ps 216.9, ck_swing 1.145, ck_rise_ps 80.64, window_offset_ps 7.529, ff_errors 2 |
+| slow_fast_passives | settle | settle_ps 140, step_error_rise_lsb 0.4443, step_error_fall_lsb 0.3592 |
+| slow_fast_passives | startup | startup_ns 116.3, loop_gain 0.4034 |
+| slow_fast_passives | trim | not measured: ngspice had not finished after 10 minutes (patience = 3 triples every time-out); see build/cross/slow_fast_passives-trim/spec/trim/slow_fast_passives/run.log |
+| slow_high_supply | comparator | offset_mv 0.004883, noise_mv 0.2618, decision_ns 0.4078 |
+| slow_high_supply | decoder | dec_spread_ps 72.95, ck_swing 1.44, ck_rise_ps 45, window_offset_ps 2.425, ff_errors 0 |
+| slow_high_supply | settle | settle_ps 171.6, step_error_rise_lsb 0.03967, step_error_fall_lsb 0.03877 |
+| slow_high_supply | startup | startup_ns 117.8, loop_gain 0.2349 |
+| slow_high_supply | trim | step_error_pct 13.15, range_low_lsb -0.9346, range_high_lsb 1.027, switch_drop_mv 9.823 |
+| slow_hot | comparator | offset_mv -0.004883, noise_mv 0.3659, decision_ns 0.7406 |
+| slow_hot | decoder | dec_spread_ps 213.3, ck_swing 1.088, ck_rise_ps 75.01, window_offset_ps 14.85, ff_errors 2 |
+| slow_hot | settle | settle_ps 219.6, step_error_rise_lsb 0.6392, step_error_fall_lsb 0.5761 |
+| slow_hot | startup | startup_ns 132, loop_gain 0.3646 |
+| slow_hot | trim | step_error_pct 14.38, range_low_lsb -0.8634, range_high_lsb 0.8763, switch_drop_mv 18.57 |
 
 ## Ports of odec_top
 
@@ -111,12 +136,10 @@ convert at every corner with the data launch moved 30 ps either way.
 |---|---|
 | circuits/ | one subcircuit a file, odec_top.spice last |
 | layout/ | odec_core.py, the layout script of the core, and centroid.py, its centroid check |
-| benches/ | ngspice decks; stim_*.inc are generated by meas/stimulus.py |
+| benches/ | ngspice decks; stim_*.inc are generated by meas/stimulus.py and odec_top_split.inc by meas/split_supply.py |
 | rtl/ | odec_cal.sv and its d_cosim wrapper |
 | meas/ | Python measurements of the benches' records |
 | signoff/ | odec.toml, odec_core.toml, the copied limits, pending |
+| cross/ | odec_cross.toml, the crossed corners of make cross |
 | tests/ | tests of meas/ and layout/, cases/ written here, faults/ as patches |
-| doc/ | design review table, design notes |
-| signoff/ | odec.toml, the copied limits, pending |
-| tests/ | tests of meas/, cases/ written here, faults/ as patches |
-| doc/ | design review table, calibration benches, design notes |
+| doc/ | design review table, calibration benches, design notes, layout picture |
