@@ -71,7 +71,17 @@ Power by block at typical, from the power bench's own supply for each kind of bl
 
 `make launch` runs convert at every corner with the data launched 30 ps before and after the benches' 173 ps.
 
-LAUNCH_TABLE
+| Launch | Corner | Wrong codes | Worst error | Full scale |
+|---|---|---|---|---|
+| 143 ps (30 ps early) | typical | 0 | 0.13 LSB | 9.96 mA |
+| 143 ps | slow | 64 | mixed words, record misaligned (1284 LSB) | not read (-0.28 mA) |
+| 143 ps | fast | 0 | 0.12 LSB | 10.08 mA |
+| 203 ps (30 ps late) | typical | 0 | 0.15 LSB | 9.98 mA |
+| 203 ps | slow | 64 | mixed words, record misaligned (1313 LSB) | not read (-0.28 mA) |
+| 203 ps | fast | 0 | 0.14 LSB | 10.09 mA |
+
+These are `make launch` on commit 4388ecd (extracted core). At slow convert fails at the benches' own launch
+too, for the decoder spread, so the launch margin there is not measured.
 
 ### Crossed corners
 
