@@ -132,8 +132,10 @@ each case. Each finding below carries its fix or its state.
        to 142 ps at 13.5 mW against 10.0 mW, and were not taken.
      - decoder bench at every corner (``make decoder``, signoff sim, schematic), which prints the spread,
        the spread within one word pair, the latencies, the window offset and the flip-flop bits read wrong;
-       convert at slow reads 64 wrong codes, worst 8.1 LSB, full scale 9.76 mA on the schematic core, and
-       64 wrong codes, worst 1287 LSB, full scale -0.28 mA with the extracted core (not traced).
+       convert at slow reads 64 wrong codes on the extracted core: the levels run 1 to 3 LSB off and one
+       period early (mixed words in a 31 ps window), so the measurement aligns the record wrongly and
+       reads a worst error of 1269 LSB and a full scale of -0.29 mA. sfdr (43.3 dBc) and glitch (0.16 pV.s)
+       are met at slow all the same (signoff sim).
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
@@ -155,7 +157,9 @@ each case. Each finding below carries its fix or its state.
      - The inl bench ramps on a 2 GHz clock of its own (4,658 timepoints for the first ramp against 6,991
        at 500 MHz, levels within 0.014 LSB of the 500 MHz run at typical) and calibrates at 250 MHz
        instead of 100 MHz. Timepoints are spent after each source corner, so the ramp rate and not the
-       length of the calibration sets the cost. The whole CI run is still over 45 minutes.
+       length of the calibration sets the cost. The CI run of commit 4ce32a9 took 5,765 s with the extracted
+       core, against 45 minutes; with all eight cores busy an inl run at slow took over 30 minutes, so six
+       of its fifteen runs timed out there and the bench's time-out is now 60 minutes.
      - the CI wall time and each bench's CPU time in the README.
    * - F6
      - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at
@@ -182,7 +186,9 @@ each case. Each finding below carries its fix or its state.
      - clock.inc and the inl bench's clock drive 0.6 Vpp differential at the pins, and tlaunch is 173 ps in
        every bench, which puts the sampling edge 0.1 ps before the window centre at typical, about 6 ps
        after it at slow and 3 ps before it at fast.
-     - decoder bench (``window_offset_ps``) at every corner; make launch not run.
+     - decoder bench (``window_offset_ps``) at every corner; make launch at every corner: convert met at
+       typical and fast with the data launched 30 ps early or late, and missed at slow as at the benches'
+       own launch (README).
    * - F9
      - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
        because Verilator zeroes its registers.
@@ -231,8 +237,11 @@ and the calibration pull-down of the 1 pF CM lines were found right.
        before), and SENSE minus SENSEREF is off by 1.47 mV at the first decision, about 0.35 of a trim
        step, 0.90 mV 10 ns later.
      - minor
-     - Not fixed yet. About three times the VBC decoupling, or one more settling cycle in odec_cal after
-       CALSEL moves.
+     - Not fixed in the circuit. At a 250 MHz CALCLK the recharge of the last cell's CM line left the
+       second ramp of the inl bench 0.5 LSB low at its start and 0.27 LSB high at its end at slow, so the
+       bench now waits 150 ns after calibration before it (inl 0.070 LSB after calibration at slow, no
+       mismatch, signoff sim). Calibration itself read every cell alike, so the decisions were not
+       visibly disturbed; the datasheet must ask for the same wait after done.
      - inl at every corner.
    * - C4
      - Comments gave the driver swing as 0.35 V and the off-switch leakage as 0.7% and 1.3%, where DC

@@ -27,27 +27,36 @@ eight-unit reference cell by a comparator and a binary search in logic.
 
 The core (unit array, trim sources, switch pairs, cascodes) is drawn by `layout/odec_core.py` and every
 bench of `signoff/odec.toml` simulates it extracted (capacitance only), with the other blocks from their
-schematics. "sim" is `signoff sim signoff/odec.toml BENCH --corner CORNER` on commit c3573cd's circuits; "CI"
-is the `signoff run` of `.ci/run` (figures from it are marked so). A row is signed off only when it is met
-at all of its corners, and `signoff/pending` lists every row that is not.
+schematics. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 4ce32a9 with an empty HOME;
+"sim" is `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off
+only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Source, run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong, worst 0.13 LSB, full scale 9.96 mA | typical | extracted, sim | yes |
-| convert | 0 wrong codes | 64 wrong: the decoder spread of 219 ps latches mixed words | slow | extracted, sim | no |
-| sfdr | at least 34 dBc | 43.3 dBc (SNDR 34.1 dB) | slow | extracted, sim | yes |
-| glitch | at most 1 pV.s | 0.16 pV.s, cell delays 73.0 to 79.4 ps | slow | extracted, sim | yes |
-| settling | at most 200 ps | 217 ps, step 0.88 / 0.80 LSB off at 200 ps | slow | extracted, sim | no |
-| power | at most 80 mW | 90.7 mW | typical | extracted, sim | no |
-| inl, dnl | at most 0.5 LSB | 0.070 and 0.070 LSB after calibration, 0.082 and 0.069 LSB before, no mismatch | slow | extracted, sim | yes |
-| trim_step_error | at most 10% | 8.6%, 9.9%, 9.1% | typical, slow, fast | schematic, sim | yes |
-| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.91 to +0.99, -0.91 to +0.98, -0.91 to +0.98 LSB | typical, slow, fast | schematic, sim | yes |
-| comparator_offset | within 10 mV at 3 sigma | 5.4, 5.1, 8.1 mV over five samples | typical, slow, fast | schematic, sim | yes |
-| comparator_noise | at most 0.5 mV rms | 0.25, 0.25, 0.34 mV (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, sim | yes |
-| comparator_decision | at most 2 ns | 0.49, 0.90, 0.33 ns at 1.5 mV past the trip point | typical, slow, fast | schematic, sim | yes |
-| bias_startup | at most 1 us | 95, 124, 110 ns from the start of a 100 ns supply ramp | typical, slow, fast | schematic, sim | yes |
-| core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, signoff run | yes |
+| convert_typical, convert | 0 wrong codes | 0 wrong (worst 0.13 LSB, full scale 9.96 mA, sim) | typical, fast | extracted, CI | yes |
+| convert | 0 wrong codes | 64 wrong: the decoder spread of 219 ps latches mixed words | slow | extracted, CI | no |
+| sfdr | at least 34 dBc | 43.3 to 45.1 dBc, worst at slow | typical, slow, fast | extracted, CI | yes |
+| glitch | at most 1 pV.s | 0.126 to 0.174 pV.s, worst at typical | typical, slow, fast | extracted, CI | yes |
+| settling | at most 200 ps | 218 ps (step 0.88 / 0.80 LSB off at 200 ps, sim) | slow | extracted, CI | no |
+| power | at most 80 mW | 91.2 mW | typical | extracted, CI | no |
+| inl, dnl | at most 0.5 LSB | not judged in CI: six of fifteen runs (slow sample 5 and the five at fast) hit the bench's 30-minute time-out; the nine that ran (five at typical, four at slow) gave inl 0.053 to 0.188 LSB after calibration (0.098 to 0.218 before) and dnl 0.056 to 0.162 LSB | typical, slow | extracted, CI | not judged |
+| trim_step_error | at most 10% | 8.0%, 12.1%, 8.9% | typical, slow, fast | extracted, CI | no |
+| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.91 to +0.97 LSB at worst | typical, slow, fast | extracted, CI | yes |
+| trim_switch_drop | at most 20 mV | 17.3 mV | slow | extracted, CI | yes |
+| comparator_offset | within 10 mV at 3 sigma | 8.1 mV at fast, five samples | typical, slow, fast | schematic, CI | yes |
+| comparator_noise | at most 0.5 mV rms | 0.34 mV at fast (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, CI | yes |
+| comparator_decision | at most 2 ns | 0.90 ns at slow | typical, slow, fast | schematic, CI | yes |
+| bias_startup | at most 1 us | 126 ns at slow | typical, slow, fast | schematic, CI | yes |
+| core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, CI | yes |
+| stretch: power_5gs | at most 80 mW | 96.9 mW | typical | extracted, CI | no |
+| stretch: the other 5 GS/s rows | | not measured: the flip-flop clock misses edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
+
+The decoder-slip fault was caught by convert_typical in that run, and `signoff run signoff/odec_core.toml`
+ended `SIGNOFF PASS` with both layout faults caught. `signoff run signoff/odec.toml` ended `SIGNOFF FAIL`,
+because inl and dnl had runs that timed out and trim_step_error missed at slow, neither of which stood in
+`signoff/pending`. After that run the inl bench's time-out was raised to 60 minutes and trim_step_error was
+listed in `signoff/pending`; CI was not run again.
 
 At typical a full-scale step is 0.12 and 0.10 LSB off at the end of its period on the extracted core, and
 the held-code clock ripple is 14 mV (settle bench, sim). The switching cell alone, with an ideal flip-flop
@@ -124,6 +133,28 @@ one run each. The misses are listed in `signoff/pending` under `cross:`.
 | slow_hot | settle | settle_ps 219.6, step_error_rise_lsb 0.6392, step_error_fall_lsb 0.5761 |
 | slow_hot | startup | startup_ns 132, loop_gain 0.3646 |
 | slow_hot | trim | step_error_pct 14.38, range_low_lsb -0.8634, range_high_lsb 0.8763, switch_drop_mv 18.57 |
+
+## Use
+
+    make          # builds the calibration logic for d_cosim, the stimuli and the core's GDS, and runs convert at typical
+    make layout   # draws the core, build/layout/odec_core.gds, with the PDK's KLayout PCells
+    make centroid # compares the centroids of the core's matched groups in that GDS
+    make check    # tests of meas/ and layout/, then signoff run on every configuration in signoff/, then signoff/pending
+    make decoder  # clock pins, decoder spread, latencies and sampling window at every corner
+    make launch   # convert at every corner with the data launch moved 30 ps either way
+    make cross    # each block's shortest bench at the crossed corners
+
+`signoff` is the project's sign-off tool and must be on the PATH, with ngspice, Verilator, KLayout and the IHP
+SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages it
+needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
+
+The CI run of commit 4ce32a9 (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 5,765 s, of which
+signoff run of odec.toml took 5,226 s for its rows and 502 s for its fault. Wall time of the runs with all
+eight cores busy, summed over each bench's runs: inl 14,846 s over fifteen runs (13,400 to 15,500 timepoints
+each, 1,787 s at most, the six that timed out not counted), sfdr 4,952 s over six, glitch 3,175 s over six,
+convert 2,557 s over six, trim 1,215 s over three, power 988 s over two, comparator 449 s over eighteen,
+settle 408 s over two, startup 6 s over three. This is over the 45 minutes that the whole run is held to.
 
 ## Ports of odec_top
 
