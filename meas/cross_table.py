@@ -11,16 +11,20 @@ FIGURES = {
     "decoder": ["dec_spread_ps", "ck_swing", "ck_rise_ps", "window_offset_ps", "ff_errors"],
     "settle": ["settle_ps", "step_error_rise_lsb", "step_error_fall_lsb"],
 }
-LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", re.M)
+NUMBER = r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)"
+FIRST_LINE = re.compile(r"(\w+)=" + NUMBER + r"(?:,|$)")
+LOG_LINE = re.compile(r"^(\w+)\s*=\s*" + NUMBER + r"\s*$", re.M)
 
 
 def figures_of(folder, corner, bench, first_line):
-    """Figures from the first line that signoff sim printed, then from the run's own logs."""
-    figures = dict(re.findall(r"(\w+)=([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:,|$)", first_line.partition(": ")[2]))
+    """Figures from the first line that signoff sim printed, then from the run's own logs; none if that line has none."""
+    figures = dict(FIRST_LINE.findall(first_line.partition(": ")[2]))
+    if not figures:
+        return figures
     run = Path(folder) / f"{corner}-{bench}" / "spec" / bench / corner
     for name in ("run.log", "post.log"):
         if (run / name).is_file():
-            figures.update(LINE.findall((run / name).read_text()))
+            figures.update(LOG_LINE.findall((run / name).read_text()))
     return figures
 
 
@@ -33,7 +37,7 @@ def main(folder):
         first = lines[0] if lines else "no output"
         figures = figures_of(folder, corner, bench, first)
         wanted = [name for name in FIGURES.get(bench, []) if name in figures]
-        if not wanted or "=" not in first.partition(": ")[2].split(",")[0]:
+        if not wanted:
             failed = True
             rows.append((corner, bench, "not measured: " + first.partition(": ")[2].strip()))
             continue

@@ -1,6 +1,5 @@
 """Writes benches/odec_top_split.inc: odec_top with the supply of each kind of block on its own port, for the power bench."""
 
-import re
 import sys
 from pathlib import Path
 
