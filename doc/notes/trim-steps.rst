@@ -142,3 +142,9 @@ The sign step is the sign unit less the three trim sources, so the stack's tenth
 eight of a step for each 1% of a unit. With four 5.5 um fingers the step from code -1 to code 0 was 0.132 /
 0.139 / 0.142 LSB, and the 4/8 source, a single 5.5 um finger, gave a step from code 3 to code 4 of only
 0.112 LSB at slow. The last row is the circuit.
+
+On the extracted core, with the switch finger counts of the drawing (sign switches eight fingers, 4/8 four,
+2/8 two), the CI run of commit 4ce32a9 read 8.0 / 12.1 / 8.9% at typical / slow / fast. The short step at slow
+is the one from code -1 to code 0 (0.110 LSB), the sign unit less the three trim sources, so the series stack
+of the sign unit's tenth gives less at slow there than on the schematic. A longer stack cannot mend it alone,
+because the same step is already 0.136 LSB at fast. Not fixed; the row stands in signoff/pending.
