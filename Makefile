@@ -7,9 +7,10 @@ NGSPICE_SRC := $(realpath $(dir $(shell command -v ngspice))../share/ngspice/scr
 STIMULI := $(addprefix benches/stim_,$(addsuffix .inc,convert glitch settle tone53 tone13 inl))
 SPLIT := benches/odec_top_split.inc
 LAYOUT := build/layout/odec_core.gds
+EXTRACTED := build/extracted/odec_core_merged.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
+all: $(COSIM) $(STIMULI) $(SPLIT) $(EXTRACTED)
 	signoff sim signoff/odec.toml convert --corner typical
 
 # the stock verilator shim shifts an int, which drops output bits 32 and up,
@@ -34,12 +35,19 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/odec_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/odec_core.py
 
+# magic's netlist of the drawn core with its parallel fingers merged, which the benches simulate
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py
+	signoff extract signoff/odec_core.toml odec_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/odec_core.spice $@
+
 # centroids of the matched groups in the drawn core
 centroid: $(LAYOUT)
 	$(PYTHON) layout/centroid.py
 
 # the configurations run side by side, because the core's DRC and LVS use one core each
-check: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
+check: $(COSIM) $(STIMULI) $(SPLIT) $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/check; pids=""; for config in $(CONFIGS); do \
 	signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
@@ -48,7 +56,7 @@ check: $(COSIM) $(STIMULI) $(SPLIT) $(LAYOUT)
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # convert with the data launch moved 30 ps either way from the benches' 173 ps
-launch: $(COSIM) $(STIMULI) $(LAYOUT)
+launch: $(COSIM) $(STIMULI) $(EXTRACTED)
 	mkdir -p build/launch
 	for tlaunch in 1.43e-10 2.03e-10; do \
 	signoff sim signoff/odec.toml convert --corner typical,slow,fast --at fclk=4e9 --at tlaunch=$$tlaunch -j 3 \
@@ -57,7 +65,7 @@ launch: $(COSIM) $(STIMULI) $(LAYOUT)
 # each block's shortest bench at the crossed corners of cross/odec_cross.toml, four runs at a time
 CROSS_CORNERS := slow_hot fast_cold fast_low_supply slow_high_supply slow_fast_passives fast_slow_passives
 CROSS_BENCHES := startup trim comparator decoder settle
-cross: $(STIMULI) $(LAYOUT)
+cross: $(STIMULI) $(EXTRACTED)
 	mkdir -p build/cross
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
 	xargs -P 4 -n 2 sh -c 'signoff sim cross/odec_cross.toml $$1 --corner $$0 --out build/cross/$$0-$$1 -j 1 \
@@ -65,10 +73,10 @@ cross: $(STIMULI) $(LAYOUT)
 	$(PYTHON) meas/cross_table.py build/cross
 
 # clock pins, decoder spread, latencies and sampling window at every corner
-decoder:
+decoder: $(STIMULI) $(EXTRACTED)
 	for corner in typical slow fast; do signoff sim signoff/odec.toml decoder --corner $$corner; done
 
 clean:
 	rm -rf build
 
-.PHONY: all check layout centroid launch cross decoder clean
+.PHONY: all check layout extracted centroid launch cross decoder clean
