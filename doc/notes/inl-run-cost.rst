@@ -49,3 +49,22 @@ Failures
 
 The numbers of ramp periods in benches/inl.sp (calibration start, trim read-out, stop) follow INL_BURST and
 INL_GAP in meas/codes.py by hand, so a change of either must change the deck too.
+
+Cost of a timepoint
+-------------------
+
+A scratch copy of the inl run at slow, stopped after 20 ns of the first ramp, took 356 s of transient for
+2,297 accepted and 500 rejected timepoints, 3.8 Newton iterations each. Of that, 295 s went to loading the
+devices, 38 s to factoring the matrix and 12 s to solving it. The same copy with the core's schematic in
+place of its extraction took 253 s for the same timepoints. Magic writes every finger of the drawn core as a
+transistor of its own, 886 of the 1,855 in the converter, where the schematic has 277 device lines. The
+benches now simulate Magic's netlist with the fingers of one size on the same four nets merged into one
+device with m, and the 78 dummies whose four terminals are VSS dropped, which leaves 189 devices
+(layout/merge_fingers.py). Merged as ng fingers instead, one switch of 16 fingers gave the same current but
+13.7 fF at its drain against 19.1 fF for the separate fingers, so m is used. The kit's model scales the
+mismatch of a device by the square root of m times its area, so a merged group varies as the sum of its
+fingers. The settle bench at typical gave the same output on both netlists, within 1.2 nV at each of its
+1,268 timepoints, in 2 min 50 s a run against 3 min 29 s with Magic's netlist.
+
+A sine clock of the same swing in place of the 25 ps edges took 1,822 accepted and 656 rejected timepoints
+for the same 20 ns and no less time, so the edges are kept.
