@@ -3,7 +3,6 @@ ODEC inl: ramp, power-up calibration in the transient, ramp again
 .param tlaunch=173p
 * xspice bridges would cut trtol to 1 and double the timepoints of the analog part
 .option xtrtol=7
-.csparam stop={1068*per}
 
 .include $ROOT/circuits/odec_top.spice
 .include $ROOT/benches/fixture.inc
@@ -19,9 +18,7 @@ vvss VSS 0 0
 * under the ramps. reset is synchronous and spans two rising edges. the second ramp waits 150 ns
 * after the last cycle, because the last cell's CM line pulls VBC as it recharges
 .param calper=4n
-.param tcal={76*per}
 .param calpulses=80
-.csparam tread={992*per}
 vcalclk calclks 0 pulse(0 {vdd} {tcal} 50p 50p {calper/2-50p} {calper} {calpulses})
 rcalclk calclks CALCLK 100
 vcalrst CALRST 0 pwl(0 {vdd} {tcal+1.5*calper} {vdd} {tcal+1.5*calper+50p} 0)

@@ -66,6 +66,12 @@ DECODER_STRESS = [63, 21, 59, 17, 47, 5, 51, 25, 7, 45, 3, 41, 23, 61, 11, 33, 1
 DECODER = {"warmup": [0] * 4, "codes": CONVERT["codes"] + DECODER_STRESS, "tail": [0] * 3}
 
 
+def inl_marks():
+    """Periods of the inl run: calibration starts four after the first ramp, the trims are read where the
+    second ramp starts, and the run ends four after it."""
+    return {"tcal": len(INL_BURST) + 4, "tread": len(INL_BURST) + INL_GAP, "stop": 2 * len(INL_BURST) + INL_GAP + 4}
+
+
 def inl_clock_periods():
     return list(range(len(INL_BURST))) + list(range(len(INL_BURST) + INL_GAP, 2 * len(INL_BURST) + INL_GAP))
 

@@ -47,8 +47,8 @@ Failures
   took 13,400 to 15,500 timepoints and up to 1,787 s. The bench's time-out is now 60 minutes; CI has not run
   with it yet.
 
-The numbers of ramp periods in benches/inl.sp (calibration start, trim read-out, stop) follow INL_BURST and
-INL_GAP in meas/codes.py by hand, so a change of either must change the deck too.
+The calibration start, the trim read-out and the end of the run are written into benches/stim_inl.inc by
+meas/stimulus.py from INL_BURST and INL_GAP in meas/codes.py, so the deck follows a change of either.
 
 Cost of a timepoint
 -------------------
