@@ -129,7 +129,9 @@ each case. Each finding below carries its fix or its state.
        causes (splitter rails 22 to 40 ps apart at slow, XOR pulses when two Gray bits of one XOR change
        together, and/or terms built differently on the two rails) and the attempts on it are in
        doc/notes/decoder-spread.rst. Symmetric multiplexers in the thermometer brought the spread at slow
-       to 142 ps at 13.5 mW against 10.0 mW, and were not taken.
+       to 142 ps at 13.5 mW against 10.0 mW, and were not taken. Two second timing points inside the
+       decoder (flip-flops in place of the input splitters, and flip-flops behind level 2 on the trunk
+       edge) were simulated and failed at slow, so no change of architecture was made.
      - decoder bench at every corner (``make decoder``, signoff sim, schematic), which prints the spread,
        the spread within one word pair, the latencies, the window offset and the flip-flop bits read wrong;
        convert at slow reads 64 wrong codes on the extracted core: the levels run 1 to 3 LSB off and one

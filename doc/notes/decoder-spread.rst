@@ -129,3 +129,160 @@ before the window centre, no flip-flop bit wrong, and 13.1 and 28.0 mW for the d
 comes from the endpoint codes as read, not from a dead output. Before the merge the same bench on the
 schematic core read 64 wrong codes, 8.1 LSB and 9.76 mA. The difference was not traced. The 5 GS/s run of
 the same command still finds fewer than four rising edges at the flip-flops.
+
+Second timing point
+-------------------
+
+Two second timing points were built and simulated beside the circuit; neither was taken into
+circuits/odec_decoder.spice, which is unchanged. In the first, a row of six flip-flops (``odec_decoder_ff``) takes the place of the input splitters, so that the decoder is
+split into two halves of one period each. The first half is the data launch into the flip-flops, the second
+the three AOI22 levels from the flip-flop outputs to the retimers. This adds one period of latency. Each
+flip-flop is a differential master-slave pair of transmission gates with a weak cross-coupled keeper in each
+latch, and each rail leaves the slave through three inverters of its own (a third of the next at each stage,
+the last one the size of the former true-rail inverter), with cross-coupled pairs of a third and a sixth of
+the last two stages. The clock of the flip-flops (``CKD``, ``CKBD``, new ports of ``odec_decoder`` and
+``odec_clock``) comes from two comparators of their own, each followed by a low-trip inverter with a
+cross-coupled pair and two inverters. The replica line has a sixth stage, so that the retimer edge falls half
+a period later against the decoder outputs; the trunk, the leaf drivers and the retimer pins are unchanged.
+
+For these runs the decoder bench (``meas/decoder.py``) timed the spread and the latency of the second half
+from the rising ``CKD``/``CKBD`` crossing that took each word, and printed the arrival of the Gray bits at the
+flip-flops (``in_*``), the flip-flop clock latency and window offset (``lat_clk_latency_ps``,
+``lat_window_offset_ps``), the clock-to-output range of the flip-flops (``lat_clkq_*``) and their bits read
+wrong (``lat_errors``).
+
+Attempts
+~~~~~~~~
+
+Every figure is from ``signoff sim signoff/odec.toml decoder --corner CORNER`` (schematic of decoder, clock
+and retimers, tlaunch 173 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result
+   * - Flip-flop clock from the first replica stage (``q1t``/``q1c``) through two inverters, transmission
+       gates of 0.6/1.0 um, keepers of 0.3/0.4 um, output stages of a ninth, a third and one of the former
+       true-rail inverter
+     - With the rail that follows the falling CLKP the flip-flops sampled as the data moved (``lat_errors``
+       270). With the other rail the slave nodes took 100 ps to swing against their keepers, so the outputs
+       moved with the falling clock edge.
+   * - Slave gates of 1.5/2.4 um, keepers of 0.2/0.3 um, first output stage fixed at 0.8 um, cross-coupled
+       pairs on the output stages; trunk fed from the opposite rail
+     - Typical: spread 84.6 ps from the flip-flop edge, no decoder output wrong, but the clock-to-output time
+       ran from 160 ps (bit 0) to 239 ps (bits 4 and 5) because the fixed first stage drove the large bits at
+       a fanout of 4.5. Slow: the flip-flop clock swung 0.5 to 1.0 V; the tap loaded the replica line,
+       which stalled. Decoder power 13.1 mW at typical.
+   * - Output stages tapered by three from the last (a ninth, a third, one); tap moved to the receiver
+       inverters ``ra``/``rb``; replica line cut to three stages
+     - Typical: the flip-flop clock swung 0 to 0.73 V only, so the flip-flops passed data on both clock
+       edges (decoder errors 420). Slow: the three-stage line stalled (``q2t`` swung 0.4 to 1.0 V).
+   * - Two comparators of their own for the flip-flop clock, six-stage replica line, trunk from ``rept``
+       again (the design as committed)
+     - Typical: flip-flop window offset -11.0 ps, no flip-flop bit wrong, clock-to-output 176 to 215 ps,
+       spread 64.2 ps (54.2 ps within one word pair), latency of the second half 355 to 419 ps, no decoder
+       output wrong or glitching. The retimer edge falls 86.2 ps before the centre of the second window and
+       33 retimer bits are read wrong. Decoder 13.1 mW, clock 26.1 mW. Slow: the flip-flop clock swings
+       only 0.45 to 0.95 V, so the flip-flops never switch (decoder 0.22 mW), and the leaf rise time reads
+       322 ps.
+
+Open
+~~~~
+
+* The flip-flop clock does not reach the rails at the slow corner. One comparator, a low-trip inverter and
+  two inverters at a fanout of about 6 are too few; it needs a short tapered line with cross-coupled pairs
+  like the replica line, or a tap at the end of the replica line with tlaunch moved to suit.
+* The retimer edge is 86 ps early at typical. Taking out part of the sixth stage's delay (about 45 ps of it
+  came from the stage, the rest from the larger clock-to-output time) must be traded against the start-up
+  of the line at slow, which stalled with three stages and with a tap on ``q1``.
+* The clock-to-output time still differs by 39 ps between bits at typical. Bits 1 and 0 have their first
+  output stage at the 0.15 um minimum and leave early.
+* The spread of the second half is 64.2 ps at typical against 60 ps, with the rails of each Gray bit 15 ps
+  apart at the flip-flop outputs. The slow and fast corners are not measured yet.
+* Power: the decoder takes 13.1 mW at typical against 9.7 mW before, because both rails of every Gray bit
+  now have the three-stage driver, and the clock 26.1 mW against 21.8 mW (two more comparators at 635 uA each,
+  the sixth stage and the flip-flop clock drivers). No gate has been sized down yet.
+* convert, settle, power and the decoder-slip fault were not run on this design, because the flip-flop clock
+  fails at slow. The fault patch still applies to the new decoder (``git apply --check``), since level 1 is
+  unchanged.
+
+Timing point after level 2
+--------------------------
+
+A second attempt moves the decoder flip-flops behind level 2. Level 2 keeps one rail of each of its ten
+signals (``b2``, ``r1``, ``r10``, ``y1``, ``s2`` to ``s6``, ``w7``), and each goes to a flip-flop
+(``odec_decoder_ff``) that gives both rails to level 3, which is unchanged. The four level-1 gates that fed only
+the dropped rails (``p1t``, ``x10t``, ``q5t``, ``a54t``) are removed, and the splitters, level 1 and level 2 are
+sized to their new loads at the former fanouts (level 2 at 0.6/1.02 um). The flip-flop is a differential
+master-slave pair of transmission gates with keepers of 0.15 um and one output inverter a rail, scaled to the
+level-3 load of its signal (three times for ``s4``). It is clocked by ``CKD``/``CKBD``, two new leaf drivers
+of 5/11 um on ``trt``/``trc`` in ``odec_clock``, so that the flip-flops and the retimers share one trunk edge.
+The decoder has 632 devices against 484, the clock four more. tlaunch stays at 173 ps.
+
+For this design the decoder bench read the arrival of the level-2 signals (``in_*``, from the launch) and their window
+offset against the ``CKD``/``CKBD`` edge (``lat_window_offset_ps``), and timed the outputs from that edge.
+
+Figures are from ``signoff sim signoff/odec.toml decoder --corner CORNER`` (schematic of decoder, clock and
+retimers) and from a scratch transient of one flip-flop loaded by three level-3 gates with 45 fF each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+   * - Level-2 arrival after the launch (ps)
+     - 172 to 310
+     - 194 to 423
+   * - Flip-flop window offset (ps)
+     - +35.5
+     - not read
+   * - Flip-flop bits read wrong
+     - 135
+     - not read
+   * - Decoder outputs wrong, spread from the flip-flop edge (ps)
+     - 394, 249
+     - not read
+   * - Decoder and clock power (mW)
+     - 2.6 and 23.1
+     - 0.6 and 15.3
+   * - Flip-flop clock-to-output plus the level-3 gate (scratch, ps)
+     - 220 to 280
+     - more than a period
+
+At slow the post step stopped with "a sample time lies outside the simulated interval", and the decoder drew
+0.6 mW over the settled periods, so its outputs hardly switched. The design fails at both
+corners, and fast, convert, settle, power and the decoder-slip fault were not run on it.
+
+Causes
+~~~~~~
+
+* The spread is in levels 1 and 2. Level 2 alone spreads its arrivals over 229 ps at slow and 139 ps at
+  typical once its gates are sized down, which leaves the flip-flops a window of 21 ps at slow, less than
+  their own setup time at slow (data 67 ps ahead of the edge was missed and 127 ps ahead was taken in the
+  scratch transient). Slower edges widen the XOR pulses, as
+  in the fanout attempts above.
+* A transmission-gate flip-flop and an AOI22 level into the retimer pins take about one period at typical,
+  so the retimer edge one period after the flip-flop edge does not meet its setup time even there. Taking the
+  data a period later instead does not help, because the flip-flop clock delay and the clock-to-output time
+  both grow with the corner and their sum moves by well over the retimer's window between fast and slow.
+
+Open
+~~~~
+
+* A flip-flop whose clock-to-output time is near one gate delay (a sense-amplifier or pulsed latch) would be
+  needed for level 3 to stay behind it. The master-slave transmission-gate cell at these sizes is not fast
+  enough at the slow corner.
+* Levels 1 and 2 cannot be sized down for power while they carry the splitter skew and the XOR pulses. A
+  timing point ahead of the XOR levels (the first attempt) removes the splitter skew but leaves the pulses.
+
+Outcome
+-------
+
+Seven attempts, five on the static decoder and two with a second timing point, leave the spread at slow
+above the window of the retimers, so convert and settling at slow stay missed with the circuit above. The
+XOR pulses and the skew between the rails of a splitter are properties of static gates. Gates whose two
+rails switch together by construction (current-mode or differential cascode voltage switch logic) were not
+tried.
