@@ -61,30 +61,30 @@ cwtrt trt VSS 30f
 * wire estimate
 cwtrc trc VSS 30f
 
-* leaf drivers, 0.085 um of nmos per fF of flip-flop pin. the binary pins are taken a
+* leaf drivers, 0.085 um of nmos per fF of flip-flop pin (53 and 62 fF for an msb cell). the binary pins are taken a
 * few fF heavier than the retimer gives them, because their wire does not shrink with them
 * the pmos is 2.2 times the nmos because the retimer pulls its ckb pin down as its
 * tails switch, and at 1.9 times that pin stalled below 90% of vdd in some periods at slow
-xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=7.82u wp=17.20u ngn=5 ngp=11
-xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=9.18u wp=20.20u ngn=6 ngp=13
-xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=4.50u wp=9.91u ngn=3 ngp=7
-xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=5.10u wp=11.22u ngn=3 ngp=7
-xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=2.81u wp=6.17u ngn=2 ngp=4
-xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=3.06u wp=6.73u ngn=2 ngp=4
-xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.96u wp=4.30u ngn=1 ngp=3
-xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=2.04u wp=4.49u ngn=1 ngp=3
+xdckm1 trt CKM1 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm1 trc CKBM1 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm2 trt CKM2 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm2 trc CKBM2 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm3 trt CKM3 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm3 trc CKBM3 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm4 trt CKM4 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm4 trc CKBM4 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm5 trt CKM5 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm5 trc CKBM5 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm6 trt CKM6 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm6 trc CKBM6 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckm7 trt CKM7 VDD VSS odec_clock_inv wn=4.83u wp=10.62u ngn=3 ngp=7
+xdckbm7 trc CKBM7 VDD VSS odec_clock_inv wn=5.64u wp=12.42u ngn=4 ngp=8
+xdckl2 trt CKL2 VDD VSS odec_clock_inv wn=2.95u wp=6.48u ngn=2 ngp=4
+xdckbl2 trc CKBL2 VDD VSS odec_clock_inv wn=3.25u wp=7.14u ngn=2 ngp=5
+xdckl1 trt CKL1 VDD VSS odec_clock_inv wn=1.96u wp=4.32u ngn=1 ngp=3
+xdckbl1 trc CKBL1 VDD VSS odec_clock_inv wn=2.05u wp=4.51u ngn=1 ngp=3
+xdckl0 trt CKL0 VDD VSS odec_clock_inv wn=1.46u wp=3.22u ngn=1 ngp=2
+xdckbl0 trc CKBL0 VDD VSS odec_clock_inv wn=1.45u wp=3.20u ngn=1 ngp=2
 
 * leaf wires
 * wire estimate

@@ -145,11 +145,15 @@ each case. Each finding below carries its fix or its state.
    * - F4
      - Power at typical, 72.3 mW against 80 mW before the fixes of F1 and F2 add current.
      - moderate
-     - Not met. The power bench now gives each kind of block its own supply and prints its share. With the
-       clock tree of F2 and the slow-corner repair of C1 the converter takes 90.7 mW at typical: retimers
-       42.9, clock 22.2, decoder 9.7, output 12.0, comparator with the reference cell 1.8, trim sources
-       1.2, bias 0.8 (signoff sim, extracted core). Every retimer or clock current that gives power back at
-       typical costs 0.1 to 0.4 LSB of settling at slow (doc/notes/slow-corner-settling.rst).
+     - The power bench gives each kind of block its own supply and prints its share. With the clock tree
+       of F2 and the slow-corner repair of C1 the converter took 90.7 mW at typical (retimers 42.9, clock
+       22.2). The master and slave latches are now 0.6 of their widths and currents with their loads in
+       proportion, the switch driver's input pair 0.6 of its width, and the leaf drivers follow the lighter
+       clock pins (doc/notes/retimer-power.rst). The converter takes 73.0 mW at typical: retimers 29.7,
+       clock 17.5, decoder 9.5, output 12.1, comparator with the reference cell 1.8, trim sources 1.6,
+       bias 0.8 (``signoff sim signoff/odec.toml power --corner typical``, extracted core). Settling at slow
+       reads 177 ps with the clock tree (settle, signoff sim, extracted core). Glitch, sfdr and settle at
+       typical and fast, and CI, have not been run on this circuit.
      - power bench at typical (``total_mw`` and one figure for each block).
    * - F5
      - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.

@@ -37,8 +37,8 @@ only when it is met at all of its corners, and `signoff/pending` lists every row
 | convert | 0 wrong codes | 64 wrong: the decoder spread of 219 ps latches mixed words | slow | extracted, CI | no |
 | sfdr | at least 34 dBc | 43.3 to 45.1 dBc, worst at slow | typical, slow, fast | extracted, CI | yes |
 | glitch | at most 1 pV.s | 0.126 to 0.174 pV.s, worst at typical | typical, slow, fast | extracted, CI | yes |
-| settling | at most 200 ps | 218 ps (step 0.88 / 0.80 LSB off at 200 ps, sim) | slow | extracted, CI | no |
-| power | at most 80 mW | 91.2 mW | typical | extracted, CI | no |
+| settling | at most 200 ps | 218 ps (step 0.88 / 0.80 LSB off at 200 ps, sim); 177 ps with the retimer of doc/notes/retimer-power.rst (0.09 / 0.13 LSB, sim, CI not run) | slow | extracted, CI | no |
+| power | at most 80 mW | 91.2 mW; 73.0 mW with the retimer of doc/notes/retimer-power.rst (sim, CI not run) | typical | extracted, CI | no |
 | inl, dnl | at most 0.5 LSB | not judged in CI: six of fifteen runs (slow sample 5 and the five at fast) hit the bench's 30-minute time-out; the nine that ran (five at typical, four at slow) gave inl 0.053 to 0.188 LSB after calibration (0.098 to 0.218 before) and dnl 0.056 to 0.162 LSB | typical, slow | extracted, CI | not judged |
 | trim_step_error | at most 10% | 8.0%, 12.1%, 8.9% | typical, slow, fast | extracted, CI | no |
 | trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.91 to +0.97 LSB at worst | typical, slow, fast | extracted, CI | yes |
@@ -63,18 +63,20 @@ the held-code clock ripple is 14 mV (settle bench, sim). The switching cell alon
 clock, settles to 0.35 / 0.31 LSB at slow (doc/notes/slow-corner-settling.rst); with the real clock tree at
 slow the decoder spread decides the figure (doc/notes/decoder-spread.rst).
 
-Power by block at typical, from the power bench's own supply for each kind of block (extracted core, sim):
+Power by block at typical, from the power bench's own supply for each kind of block (extracted core).
+The first column is the circuit of commit 4ce32a9, the second the scaled retimer latches and clock leaves of
+doc/notes/retimer-power.rst, both `signoff sim signoff/odec.toml power --corner typical`.
 
-| Block | Power (mW) |
-|---|---|
-| retimers (master, slave, switch driver) | 42.9 |
-| clock receiver, replica and tree | 22.2 |
-| output current (termination and bench load) | 12.0 |
-| decoder | 9.7 |
-| comparator and reference cell | 1.8 |
-| core (trim sources off the summing node) | 1.2 |
-| bias | 0.8 |
-| total | 90.7 |
+| Block | Before (mW) | After (mW) |
+|---|---|---|
+| retimers (master, slave, switch driver) | 42.9 | 29.7 |
+| clock receiver, replica and tree | 22.2 | 17.5 |
+| output current (termination and bench load) | 12.0 | 12.1 |
+| decoder | 9.7 | 9.5 |
+| comparator and reference cell | 1.8 | 1.8 |
+| core (trim sources off the summing node) | 1.2 | 1.6 |
+| bias | 0.8 | 0.8 |
+| total | 90.7 | 73.0 |
 
 ### Data launch
 
