@@ -152,8 +152,8 @@ each case. Each finding below carries its fix or its state.
        clock pins (doc/notes/retimer-power.rst). The converter takes 73.0 mW at typical: retimers 29.7,
        clock 17.5, decoder 9.5, output 12.1, comparator with the reference cell 1.8, trim sources 1.6,
        bias 0.8 (``signoff sim signoff/odec.toml power --corner typical``, extracted core). Settling at slow
-       reads 177 ps with the clock tree (settle, signoff sim, extracted core). Glitch, sfdr and settle at
-       typical and fast, and CI, have not been run on this circuit.
+       reads 177 ps with the clock tree, and convert reads no wrong code at typical and fast (signoff sim,
+       extracted core). Glitch, sfdr, settle at typical and fast, and CI have not been run on this circuit.
      - power bench at typical (``total_mw`` and one figure for each block).
    * - F5
      - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.

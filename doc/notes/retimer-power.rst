@@ -113,19 +113,29 @@ and the other blocks in schematic.
      - slow
      - -0.003 to 1.123 V, 71 / 63 ps, 2.6 ps, 2, 15.3 mW
      - -0.030 to 1.146 V, 59 / 56 ps, 2.2 ps, 0, 12.4 mW
+   * - convert (wrong codes, worst error, full scale)
+     - typical
+     - 0, 0.13 LSB, 9.96 mA
+     - 0, 0.19 LSB, 9.98 mA
+   * - convert
+     - fast
+     - 0, 0.12 LSB, 10.08 mA
+     - 0, 0.18 LSB, 10.09 mA
    * - power (total, retimers, clock)
      - typical
      - 90.7, 42.9, 22.2 mW
      - 73.0, 29.7, 17.5 mW
 
-The "before" figures of settle are runs of this circuit's parent commit with the same command, and those
-of the decoder bench are from doc/notes/clock-slow-corner.rst. At slow the decoder spread still reads
+The "before" figures of settle are runs of this circuit's parent commit with the same command, those of
+convert are from the README (CI of commit 4ce32a9), and those of the decoder bench are from
+doc/notes/clock-slow-corner.rst. The worst convert error grew by about 0.06 LSB at typical and fast, and its
+cause has not been looked into. At slow the decoder spread still reads
 194 ps against 60 ps, and the clock latency is 429 ps against 434 ps before.
 
 Open
 ----
 
-* Glitch, sfdr and settle at typical and fast, convert at fast and the decoder bench at typical and fast
+* Glitch, sfdr and settle at typical and fast and the decoder bench at typical and fast
   have not been run on this circuit, so the clock pins are not yet shown rail to rail at those corners.
 * No bench measures the flip-flop's setup plus hold time, so the 40 ps budget is not checked.
 * The driver's gate swing at typical and fast and the off-switch leakage with the narrower input pair
