@@ -55,10 +55,10 @@ check: $(COSIM) $(STIMULI) $(SPLIT) $(EXTRACTED)
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# convert with the data launch moved 30 ps either way from the benches' 173 ps
+# convert with the data launch moved 30 ps either way from the benches' 158 ps
 launch: $(COSIM) $(STIMULI) $(EXTRACTED)
 	mkdir -p build/launch
-	for tlaunch in 1.43e-10 2.03e-10; do \
+	for tlaunch in 1.28e-10 1.88e-10; do \
 	signoff sim signoff/odec.toml convert --corner typical,slow,fast --at fclk=4e9 --at tlaunch=$$tlaunch -j 3 \
 	--out build/launch/$$tlaunch | tee build/launch/$$tlaunch.log; done
 

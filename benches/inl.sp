@@ -1,6 +1,6 @@
 ODEC inl: ramp, power-up calibration in the transient, ramp again
 .param per=0.5n
-.param tlaunch=173p
+.param tlaunch=158p
 * xspice bridges would cut trtol to 1 and double the timepoints of the analog part
 .option xtrtol=7
 

@@ -17,98 +17,86 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 
 .subckt odec_decoder D5 D4 D3 D2 D1 D0 M1 M1B M2 M2B M3 M3B M4 M4B M5 M5B M6 M6B M7 M7B L2 L2B L1 L1B L0 L0B VDD VSS
 
-* every aoi is sized to its own load at a fanout of 1.5, so each level has the
-* same delay whichever path an edge takes. a pass stage is an aoi with one
-* stack tied, which keeps two series devices per edge as in the xor stages
+* every aoi is sized to its own load at a fanout of 1.5. both rails of every
+* thermometer output come from the same multiplexer with complemented data, so they
+* rise and fall through the same gates. a pass stage is an aoi with one stack tied
 
 * input splitters
-* the complement rail is one inverter at fanout 9 and the true rail two
-* inverters at fanout 3, so both rails arrive together within 6 ps at every
-* corner. the lower pmos ratio of the single stage evens its rise and fall
-xin5a D5 d5n VDD VSS odec_decoder_inv wn=5.08u wp=12.7u ngn=4 ngp=9
-xin5t d5n d5t VDD VSS odec_decoder_inv wn=15.24u wp=38.1u ngn=11 ngp=26
-xin5c D5 d5c VDD VSS odec_decoder_inv wn=5.08u wp=9.14u ngn=4 ngp=7
-xin4a D4 d4n VDD VSS odec_decoder_inv wn=5.08u wp=12.7u ngn=4 ngp=9
-xin4t d4n d4t VDD VSS odec_decoder_inv wn=15.24u wp=38.1u ngn=11 ngp=26
-xin4c D4 d4c VDD VSS odec_decoder_inv wn=5.08u wp=9.14u ngn=4 ngp=7
-xin3a D3 d3n VDD VSS odec_decoder_inv wn=3.56u wp=8.9u ngn=3 ngp=6
-xin3t d3n d3t VDD VSS odec_decoder_inv wn=10.68u wp=26.7u ngn=8 ngp=18
-xin3c D3 d3c VDD VSS odec_decoder_inv wn=3.56u wp=6.41u ngn=3 ngp=5
-xin2a D2 d2n VDD VSS odec_decoder_inv wn=2.26u wp=5.64u ngn=2 ngp=4
-xin2t d2n d2t VDD VSS odec_decoder_inv wn=6.77u wp=16.93u ngn=5 ngp=12
-xin2c D2 d2c VDD VSS odec_decoder_inv wn=2.26u wp=4.06u ngn=2 ngp=3
-xin1a D1 d1n VDD VSS odec_decoder_inv wn=0.61u wp=1.52u ngn=1 ngp=2
-xin1t d1n d1t VDD VSS odec_decoder_inv wn=1.82u wp=4.55u ngn=2 ngp=4
-xin1c D1 d1c VDD VSS odec_decoder_inv wn=0.61u wp=1.09u ngn=1 ngp=1
-xin0a D0 d0n VDD VSS odec_decoder_inv wn=0.38u wp=0.94u ngn=1 ngp=1
-xin0t d0n d0t VDD VSS odec_decoder_inv wn=1.13u wp=2.81u ngn=1 ngp=2
-xin0c D0 d0c VDD VSS odec_decoder_inv wn=0.38u wp=0.68u ngn=1 ngp=1
+xin5a D5 d5n VDD VSS odec_decoder_inv wn=3.40u wp=8.50u ngn=2 ngp=6
+xin5t d5n d5t VDD VSS odec_decoder_inv wn=10.20u wp=25.51u ngn=7 ngp=18
+xin5c D5 d5c VDD VSS odec_decoder_inv wn=4.25u wp=7.65u ngn=3 ngp=5
+xin4a D4 d4n VDD VSS odec_decoder_inv wn=4.38u wp=10.94u ngn=3 ngp=8
+xin4t d4n d4t VDD VSS odec_decoder_inv wn=13.13u wp=32.83u ngn=9 ngp=23
+xin4c D4 d4c VDD VSS odec_decoder_inv wn=5.47u wp=9.85u ngn=4 ngp=7
+xin3a D3 d3n VDD VSS odec_decoder_inv wn=5.16u wp=12.90u ngn=4 ngp=9
+xin3t d3n d3t VDD VSS odec_decoder_inv wn=15.48u wp=38.70u ngn=11 ngp=27
+xin3c D3 d3c VDD VSS odec_decoder_inv wn=6.45u wp=11.61u ngn=4 ngp=8
+xin2a D2 d2n VDD VSS odec_decoder_inv wn=2.03u wp=5.08u ngn=1 ngp=4
+xin2t d2n d2t VDD VSS odec_decoder_inv wn=6.10u wp=15.25u ngn=4 ngp=11
+xin2c D2 d2c VDD VSS odec_decoder_inv wn=2.54u wp=4.57u ngn=2 ngp=3
+xin1a D1 d1n VDD VSS odec_decoder_inv wn=0.55u wp=1.37u ngn=1 ngp=1
+xin1t d1n d1t VDD VSS odec_decoder_inv wn=1.64u wp=4.10u ngn=1 ngp=3
+xin1c D1 d1c VDD VSS odec_decoder_inv wn=0.68u wp=1.23u ngn=1 ngp=1
+xin0a D0 d0n VDD VSS odec_decoder_inv wn=0.34u wp=0.85u ngn=1 ngp=1
+xin0t d0n d0t VDD VSS odec_decoder_inv wn=1.01u wp=2.54u ngn=1 ngp=2
+xin0c D0 d0c VDD VSS odec_decoder_inv wn=0.42u wp=0.76u ngn=1 ngp=1
 
-* level 1, gray pairs and thermometer terms
-xx54t d5t d4t d5c d4c x54t VDD VSS odec_decoder_aoi wn=18.69u wp=31.77u ngn=13 ngp=22
-xx54c d5t d4c d5c d4t x54c VDD VSS odec_decoder_aoi wn=18.69u wp=31.77u ngn=13 ngp=22
-xx32t d3t d2t d3c d2c x32t VDD VSS odec_decoder_aoi wn=11.85u wp=20.14u ngn=8 ngp=14
-xx32c d3t d2c d3c d2t x32c VDD VSS odec_decoder_aoi wn=11.85u wp=20.14u ngn=8 ngp=14
-xx10t d1t d0t d1c d0c x10t VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=2 ngp=3
-xx10c d1t d0c d1c d0t x10c VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=2 ngp=3
-xx43t d4t d3t d4c d3c x43t VDD VSS odec_decoder_aoi wn=4.56u wp=7.75u ngn=4 ngp=6
-xx43c d4t d3c d4c d3t x43c VDD VSS odec_decoder_aoi wn=4.56u wp=7.75u ngn=4 ngp=6
-xp1t d1c VDD VSS VDD p1t VDD VSS odec_decoder_aoi wn=2.43u wp=4.13u ngn=2 ngp=3
-xp1c d1t VDD VSS VDD p1c VDD VSS odec_decoder_aoi wn=2.43u wp=4.13u ngn=2 ngp=3
-xq5t d5c VDD VSS VDD q5t VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=10 ngp=16
-xq5c d5t VDD VSS VDD q5c VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=10 ngp=16
-xa54t d5c VDD d4t VDD a54t VDD VSS odec_decoder_aoi wn=2.28u wp=3.88u ngn=2 ngp=3
-xa54c d5t d4c VSS VDD a54c VDD VSS odec_decoder_aoi wn=2.28u wp=3.88u ngn=2 ngp=3
-xa43t d4c VDD d3t VDD a43t VDD VSS odec_decoder_aoi wn=4.56u wp=7.75u ngn=4 ngp=6
-xa43c d4t d3c VSS VDD a43c VDD VSS odec_decoder_aoi wn=4.56u wp=7.75u ngn=4 ngp=6
+* level 1, gray pairs and pass stages
+xx54t d5t d4t d5c d4c x54t VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
+xx54c d5t d4c d5c d4t x54c VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
+xx32t d3t d2t d3c d2c x32t VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
+xx32c d3t d2c d3c d2t x32c VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
+xx10t d1t d0t d1c d0c x10t VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=1 ngp=2
+xx10c d1t d0c d1c d0t x10c VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=1 ngp=2
+xp5t d5c VDD VSS VDD p5t VDD VSS odec_decoder_aoi wn=15.96u wp=27.13u ngn=11 ngp=19
+xp5c d5t VDD VSS VDD p5c VDD VSS odec_decoder_aoi wn=15.96u wp=27.13u ngn=11 ngp=19
+xp4t d4c VDD VSS VDD p4t VDD VSS odec_decoder_aoi wn=27.36u wp=46.51u ngn=19 ngp=32
+xp4c d4t VDD VSS VDD p4c VDD VSS odec_decoder_aoi wn=27.36u wp=46.51u ngn=19 ngp=32
+xp3t d3c VDD VSS VDD p3t VDD VSS odec_decoder_aoi wn=36.48u wp=62.02u ngn=25 ngp=43
+xp3c d3t VDD VSS VDD p3c VDD VSS odec_decoder_aoi wn=36.48u wp=62.02u ngn=25 ngp=43
+xp1t d1c VDD VSS VDD p1t VDD VSS odec_decoder_aoi wn=2.44u wp=4.14u ngn=2 ngp=3
+xp1c d1t VDD VSS VDD p1c VDD VSS odec_decoder_aoi wn=2.44u wp=4.14u ngn=2 ngp=3
 
 * level 2
-* m1, m2 and m7 are decoded through x54 and x43, so that a word which flips
-* several gray bits moves only one input of most and/or gates. two series
-* inputs switching together shrink a one-period pulse enough to lose it at
-* the slow corner
-xb2t x54t x32t x54c x32c b2t VDD VSS odec_decoder_aoi wn=8.89u wp=15.11u ngn=6 ngp=11
-xb2c x54t x32c x54c x32t b2c VDD VSS odec_decoder_aoi wn=8.89u wp=15.11u ngn=6 ngp=11
-xr1t p1c VDD VSS VDD r1t VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=5
-xr1c p1t VDD VSS VDD r1c VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=5
-xr10t x10c VDD VSS VDD r10t VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=4
-xr10c x10t VDD VSS VDD r10c VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=4
-xy1t x54c x43c VSS VDD y1t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xy1c x54t VDD x43t VDD y1c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs2t q5c x54c VSS VDD s2t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs2c q5t VDD x54t VDD s2c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs3t q5c a43c VSS VDD s3t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs3c q5t VDD a43t VDD s3c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs4t q5c VDD VSS VDD s4t VDD VSS odec_decoder_aoi wn=10.26u wp=17.44u ngn=7 ngp=12
-xs4c q5t VDD VSS VDD s4c VDD VSS odec_decoder_aoi wn=10.26u wp=17.44u ngn=7 ngp=12
-xs5t q5c VDD a43t VDD s5t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs5c q5t a43c VSS VDD s5c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs6t a54c VDD VSS VDD s6t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xs6c a54t VDD VSS VDD s6c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xw7t x54c VDD x43t VDD w7t VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xw7c x54t x43c VSS VDD w7c VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
+* a = g4 + g3 and c = g4 and not g3 are multiplexers on g3, b is g4
+xb2t x54t x32t x54c x32c b2t VDD VSS odec_decoder_aoi wn=8.89u wp=15.12u ngn=6 ngp=10
+xb2c x54t x32c x54c x32t b2c VDD VSS odec_decoder_aoi wn=8.89u wp=15.12u ngn=6 ngp=10
+xr1t p1c VDD VSS VDD r1t VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=4
+xr1c p1t VDD VSS VDD r1c VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=4
+xr10t x10c VDD VSS VDD r10t VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=3
+xr10c x10t VDD VSS VDD r10c VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=3
+xs5t p5c VDD VSS VDD s5t VDD VSS odec_decoder_aoi wn=23.94u wp=40.70u ngn=17 ngp=28
+xs5c p5t VDD VSS VDD s5c VDD VSS odec_decoder_aoi wn=23.94u wp=40.70u ngn=17 ngp=28
+xat p3t VSS p3c p4c at VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
+xac p3t VDD p3c p4t ac VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
+xct p3t VDD p3c p4c ct VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
+xcc p3t VSS p3c p4t cc VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
+xbt p4c VDD VSS VDD bt VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
+xbc p4t VDD VSS VDD bc VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
 
 * level 3, output stages
-xm1 s4c y1c VSS VDD M1 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm1b s4t VDD y1t VDD M1B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm7 s4c VDD w7c VDD M7 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm7b s4t w7t VSS VDD M7B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm2 s2c VDD VSS VDD M2 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm2b s2t VDD VSS VDD M2B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm3 s3c VDD VSS VDD M3 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm3b s3t VDD VSS VDD M3B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm4 s4c VDD VSS VDD M4 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm4b s4t VDD VSS VDD M4B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm5 s5c VDD VSS VDD M5 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm5b s5t VDD VSS VDD M5B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm6 s6c VDD VSS VDD M6 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xm6b s6t VDD VSS VDD M6B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
-xl2 b2c VDD VSS VDD L2 VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xl2b b2t VDD VSS VDD L2B VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=3 ngp=4
-xl1 b2t r1t b2c r1c L1 VDD VSS odec_decoder_aoi wn=2.74u wp=4.66u ngn=2 ngp=4
-xl1b b2t r1c b2c r1t L1B VDD VSS odec_decoder_aoi wn=2.74u wp=4.66u ngn=2 ngp=4
+* m1, m2, m3 = a, b, c ? 1 : g5 and m7, m6, m5 = a, b, c ? 0 : g5, m4 = g5
+xm1 at VSS ac s5c M1 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm1b at VDD ac s5t M1B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm7 at VDD ac s5c M7 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm7b at VSS ac s5t M7B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm2 bt VSS bc s5c M2 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm2b bt VDD bc s5t M2B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm6 bt VDD bc s5c M6 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm6b bt VSS bc s5t M6B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm3 ct VSS cc s5c M3 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm3b ct VDD cc s5t M3B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm5 ct VDD cc s5c M5 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm5b ct VSS cc s5t M5B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm4 s5c VDD VSS VDD M4 VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xm4b s5t VDD VSS VDD M4B VDD VSS odec_decoder_aoi wn=5.13u wp=8.72u ngn=4 ngp=6
+xl2 b2c VDD VSS VDD L2 VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=2 ngp=4
+xl2b b2t VDD VSS VDD L2B VDD VSS odec_decoder_aoi wn=3.42u wp=5.81u ngn=2 ngp=4
+xl1 b2t r1t b2c r1c L1 VDD VSS odec_decoder_aoi wn=2.74u wp=4.66u ngn=2 ngp=3
+xl1b b2t r1c b2c r1t L1B VDD VSS odec_decoder_aoi wn=2.74u wp=4.66u ngn=2 ngp=3
 xl0 b2t r10t b2c r10c L0 VDD VSS odec_decoder_aoi wn=2.22u wp=3.77u ngn=2 ngp=3
 xl0b b2t r10c b2c r10t L0B VDD VSS odec_decoder_aoi wn=2.22u wp=3.77u ngn=2 ngp=3
+
 
 * routing to the retimer row
 * wire estimate

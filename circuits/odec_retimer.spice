@@ -26,7 +26,7 @@ xmkeep2 MP MN MB VSS sg13_lv_nmos w={size*1.5u} l=0.13u ng={2*units}
 
 * master loads, 0.46 V swing
 * master and slave are 0.6 of their first widths and currents with loads in proportion, which keeps
-* every latch rc. a resistor below the kit's 0.5 um is drawn at 0.5 um and lengthened to its value
+* every latch rc. a resistor below the kit's 0.5 um is drawn at 0.5 um and lengthened in proportion
 xmload1 VDD MP VSS rppd w={max(size*0.3u,0.5u)} l={5.5u*max(size*0.3u,0.5u)/(size*0.3u)}
 xmload2 VDD MN VSS rppd w={max(size*0.3u,0.5u)} l={5.5u*max(size*0.3u,0.5u)/(size*0.3u)}
 

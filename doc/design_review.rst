@@ -131,7 +131,10 @@ each case. Each finding below carries its fix or its state.
        doc/notes/decoder-spread.rst. Symmetric multiplexers in the thermometer brought the spread at slow
        to 142 ps at 13.5 mW against 10.0 mW, and were not taken. Two second timing points inside the
        decoder (flip-flops in place of the input splitters, and flip-flops behind level 2 on the trunk
-       edge) were simulated and failed at slow, so no change of architecture was made.
+       edge) were simulated and failed at slow, so no change of architecture was made. Once the retimers
+       gave power back (F4) the multiplexers were taken: spread 64.7, 134.2 and 39.4 ps, convert with no
+       wrong code at every corner at tlaunch 158 ps (signoff sim, extracted core), power 75.7 mW. The
+       spread at slow stays over the 60 ps budget.
      - decoder bench at every corner (``make decoder``, signoff sim, schematic), which prints the spread,
        the spread within one word pair, the latencies, the window offset and the flip-flop bits read wrong;
        convert at slow reads 64 wrong codes on the extracted core: the levels run 1 to 3 LSB off and one
@@ -189,9 +192,11 @@ each case. Each finding below carries its fix or its state.
      - Bench clock level. clock.inc drives 0.3 Vpp differential at the pins against 0.6 Vpp in the ports
        table, and tlaunch was centred at that level.
      - moderate
-     - clock.inc and the inl bench's clock drive 0.6 Vpp differential at the pins, and tlaunch is 173 ps in
-       every bench, which puts the sampling edge 0.1 ps before the window centre at typical, about 6 ps
-       after it at slow and 3 ps before it at fast.
+     - clock.inc and the inl bench's clock drive 0.6 Vpp differential at the pins, and tlaunch was 173 ps in
+       every bench, which put the sampling edge 0.1 ps before the window centre at typical, about 6 ps
+       after it at slow and 3 ps before it at fast. With the thermometer multiplexers of the decoder the
+       edge fell 9.9, 21.7 and 7.8 ps before the centre at typical, slow and fast, so tlaunch is now
+       158 ps, where convert at slow reads no wrong code (0.32 LSB at worst; 0.30 LSB at 150 ps).
      - decoder bench (``window_offset_ps``) at every corner; make launch at every corner: convert met at
        typical and fast with the data launched 30 ps early or late, and missed at slow as at the benches'
        own launch (README).

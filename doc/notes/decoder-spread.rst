@@ -100,8 +100,8 @@ periods of the same record.
      - 80.8 ps at typical against 63.0 ps. The skew depends on the corner, so a size that suits slow
        harms typical.
 
-None of these reached 60 ps at slow within the decoder's power, and none was taken into
-``circuits/odec_decoder.spice``. The circuit is unchanged.
+None of these reached 60 ps at slow within the decoder's power at the time. The first was taken into
+``circuits/odec_decoder.spice`` later, once the retimers gave power back (see Thermometer multiplexers).
 
 Open
 ----
@@ -278,11 +278,56 @@ Open
 * Levels 1 and 2 cannot be sized down for power while they carry the splitter skew and the XOR pulses. A
   timing point ahead of the XOR levels (the first attempt) removes the splitter skew but leaves the pulses.
 
+Thermometer multiplexers
+------------------------
+
+The retimers and clock leaves were scaled down for power (doc/notes/retimer-power.rst), which left room
+for the first attempt of the table above, the thermometer outputs as AOI22 multiplexers at a fanout of 1.5.
+It is now the circuit. Both rails of every thermometer output come from the same gate with complemented
+data, so M6 no longer rises through a NOR and falls through a NAND. Figures are from ``signoff sim
+signoff/odec.toml decoder --corner CORNER`` and ``convert`` (extracted core, the other blocks from their
+schematics, tlaunch 173 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Spread, pair spread (ps)
+     - 64.7, 52.9
+     - 134.2, 100.1
+     - 39.4, 34.2
+   * - Decoder latency (ps)
+     - 235 to 300
+     - 334 to 469
+     - 176 to 215
+   * - Sampling edge against the window centre (ps)
+     - -9.9
+     - -21.7
+     - -7.8
+   * - Flip-flop bits read wrong
+     - 0
+     - 0
+     - 0
+   * - Decoder and clock power, decoder bench (mW)
+     - 13.5 and 17.2
+     - 9.9 and 12.4
+     - 17.7 and 22.2
+   * - convert: wrong codes, worst error (LSB)
+     - 0, 0.19
+     - 1, 1.01
+     - 0, 0.19
+
+Before the change, with the scaled retimers, the decoder at slow spread over 279 to 473 ps, and M6 alone
+over 279 to 472 ps. The remaining spread at slow comes from L1 and L0 (the XOR pulses). The power bench at
+typical reads 75.7 mW in all, 12.2 mW of it in the decoder.
+
 Outcome
 -------
 
-Seven attempts, five on the static decoder and two with a second timing point, leave the spread at slow
-above the window of the retimers, so convert and settling at slow stay missed with the circuit above. The
-XOR pulses and the skew between the rails of a splitter are properties of static gates. Gates whose two
-rails switch together by construction (current-mode or differential cascode voltage switch logic) were not
-tried.
+Eight attempts, six on the static decoder and two with a second timing point, leave the spread at slow at
+134 ps against 60 ps. The XOR pulses and the skew between the rails of a splitter are properties of static
+gates. Gates whose two rails switch together by construction (current-mode or differential cascode voltage
+switch logic) were not tried.

@@ -84,7 +84,7 @@ doc/notes/retimer-power.rst, both `signoff sim signoff/odec.toml power --corner 
 
 ### Data launch
 
-`make launch` runs convert at every corner with the data launched 30 ps before and after the benches' 173 ps.
+`make launch` runs convert at every corner with the data launched 30 ps before and after the benches' 158 ps.
 
 | Launch | Corner | Wrong codes | Worst error | Full scale |
 |---|---|---|---|---|
