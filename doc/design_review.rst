@@ -158,7 +158,9 @@ each case. Each finding below carries its fix or its state.
        clock 17.5, decoder 9.5, output 12.1, comparator with the reference cell 1.8, trim sources 1.6,
        bias 0.8 (``signoff sim signoff/odec.toml power --corner typical``, extracted core). Settling at slow
        reads 177 ps with the clock tree, and convert reads no wrong code at typical and fast (signoff sim,
-       extracted core). Glitch, sfdr, settle at typical and fast, and CI have not been run on this circuit.
+       extracted core). With the thermometer multiplexers of F2 in the decoder (12.2 mW) the CI run of
+       commit 7eea273 read 75.7 mW, and every transistor row met at every corner except trim_step_error
+       at slow.
      - power bench at typical (``total_mw`` and one figure for each block).
    * - F5
      - CI time, 3,941 s against the 30-minute aim, mostly fifteen inl runs of about 20,000 timepoints.
@@ -168,7 +170,10 @@ each case. Each finding below carries its fix or its state.
        instead of 100 MHz. Timepoints are spent after each source corner, so the ramp rate and not the
        length of the calibration sets the cost. The CI run of commit 4ce32a9 took 5,765 s with the extracted
        core, against 45 minutes; with all eight cores busy an inl run at slow took over 30 minutes, so six
-       of its fifteen runs timed out there and the bench's time-out is now 60 minutes.
+       of its fifteen runs timed out there and the bench's time-out is now 60 minutes. The benches now
+       simulate the extracted core with its parallel fingers merged (886 transistors to 189, the same
+       transient within 1.2 nV at typical; doc/notes/inl-run-cost.rst). The CI run of commit 7eea273 took
+       3,824 s, inl 72% of the bench time; still over 45 minutes.
      - the CI wall time and each bench's CPU time in the README.
    * - F6
      - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at

@@ -135,8 +135,10 @@ cause has not been looked into. At slow the decoder spread still reads
 Open
 ----
 
-* Glitch, sfdr and settle at typical and fast and the decoder bench at typical and fast
-  have not been run on this circuit, so the clock pins are not yet shown rail to rail at those corners.
+* Settle at typical and fast has not been run on this circuit. Glitch and sfdr ran at every corner in the
+  CI run of commit 7eea273 (0.171 to 0.219 pV.s, 43.3 to 45.3 dBc), with the thermometer multiplexers in
+  the decoder, and the decoder bench at typical and fast swung the clock pins from -0.045 to 1.267 V and
+  from -0.038 to 1.375 V (signoff sim, same circuit).
 * No bench measures the flip-flop's setup plus hold time, so the 40 ps budget is not checked.
 * The driver's gate swing at typical and fast and the off-switch leakage with the narrower input pair
   have not been read from an operating point.

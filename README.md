@@ -31,56 +31,58 @@ schematics. Magic writes each finger as a transistor of its own, 886 in all, so 
 turns the fingers of one size on the same four nets into one device with m and drops the dummies whose four
 terminals are one net, which leaves 189 (`make extracted`). The settle bench at typical gave the same
 output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
-on the merged netlist against 270 fF on Magic's. "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 4ce32a9 with an empty HOME;
-"sim" is `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off
-only when it is met at all of its corners, and `signoff/pending` lists every row that is not.
+on the merged netlist against 270 fF on Magic's.
+
+"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 7eea273 with an empty HOME; "sim" is
+`signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off only when it
+is met at all of its corners, and `signoff/pending` lists every row that is not.
 
 | Row | Limit | Figure | Corner | Source, run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong (worst 0.13 LSB, full scale 9.96 mA, sim) | typical, fast | extracted, CI | yes |
-| convert | 0 wrong codes | 64 wrong: the decoder spread of 219 ps latches mixed words | slow | extracted, CI | no |
-| sfdr | at least 34 dBc | 43.3 to 45.1 dBc, worst at slow | typical, slow, fast | extracted, CI | yes |
-| glitch | at most 1 pV.s | 0.126 to 0.174 pV.s, worst at typical | typical, slow, fast | extracted, CI | yes |
-| settling | at most 200 ps | 218 ps (step 0.88 / 0.80 LSB off at 200 ps, sim); 177 ps with the retimer of doc/notes/retimer-power.rst (0.09 / 0.13 LSB, sim, CI not run) | slow | extracted, CI | no |
-| power | at most 80 mW | 91.2 mW; 73.0 mW with the retimer of doc/notes/retimer-power.rst (sim, CI not run) | typical | extracted, CI | no |
-| inl, dnl | at most 0.5 LSB | not judged in CI: six of fifteen runs (slow sample 5 and the five at fast) hit the bench's 30-minute time-out; the nine that ran (five at typical, four at slow) gave inl 0.053 to 0.188 LSB after calibration (0.098 to 0.218 before) and dnl 0.056 to 0.162 LSB | typical, slow | extracted, CI | not judged |
+| convert_typical, convert | 0 wrong codes | 0 wrong; worst 0.19, 0.32, 0.19 LSB; full scale 9.97, 9.84, 10.09 mA | typical, slow, fast | extracted, CI | yes |
+| sfdr | at least 34 dBc | 43.3 to 45.3 dBc, worst at slow | typical, slow, fast | extracted, CI | yes |
+| glitch | at most 1 pV.s | 0.171 to 0.219 pV.s, worst at slow | typical, slow, fast | extracted, CI | yes |
+| settling | at most 200 ps | 169.7 ps (step 0.12 / 0.16 LSB off 200 ps after the edge) | slow | extracted, CI | yes |
+| power | at most 80 mW | 75.7 mW | typical | extracted, CI | yes |
+| inl | at most 0.5 LSB | 0.078 to 0.226 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
+| dnl | at most 0.5 LSB | 0.060 to 0.226 LSB | typical, slow, fast | extracted, CI | yes |
+| stretch: inl_before_trim | at most 0.5 LSB | 0.140 to 0.250 LSB | typical, slow, fast | extracted, CI | yes |
 | trim_step_error | at most 10% | 8.0%, 12.1%, 8.9% | typical, slow, fast | extracted, CI | no |
-| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.91 to +0.97 LSB at worst | typical, slow, fast | extracted, CI | yes |
+| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.910 to +0.970 LSB at worst | typical, slow, fast | extracted, CI | yes |
 | trim_switch_drop | at most 20 mV | 17.3 mV | slow | extracted, CI | yes |
-| comparator_offset | within 10 mV at 3 sigma | 8.1 mV at fast, five samples | typical, slow, fast | schematic, CI | yes |
-| comparator_noise | at most 0.5 mV rms | 0.34 mV at fast (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, CI | yes |
+| comparator_offset | within 10 mV at 3 sigma | 8.1 mV, five samples | typical, slow, fast | schematic, CI | yes |
+| comparator_noise | at most 0.5 mV rms | 0.34 mV (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, CI | yes |
 | comparator_decision | at most 2 ns | 0.90 ns at slow | typical, slow, fast | schematic, CI | yes |
-| bias_startup | at most 1 us | 126 ns at slow | typical, slow, fast | schematic, CI | yes |
+| bias_startup | at most 1 us | 105, 126, 108 ns | typical, slow, fast | schematic, CI | yes |
 | core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, CI | yes |
-| stretch: power_5gs | at most 80 mW | 96.9 mW | typical | extracted, CI | no |
-| stretch: the other 5 GS/s rows | | not measured: the flip-flop clock misses edges at 5 GHz at slow | slow | CI | no |
+| stretch: power_5gs | at most 80 mW | 81.9 mW | typical | extracted, CI | no |
+| stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.60 LSB), 0 at fast; slow not measured | typical, fast | extracted, CI | no |
+| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5, 44.6 dBc; 0.195, 0.153 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
+| stretch: the 5 GS/s rows at slow | | not measured: the flip-flop clock has fewer than four rising edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
-The decoder-slip fault was caught by convert_typical in that run, and `signoff run signoff/odec_core.toml`
-ended `SIGNOFF PASS` with both layout faults caught. `signoff run signoff/odec.toml` ended `SIGNOFF FAIL`,
-because inl and dnl had runs that timed out and trim_step_error missed at slow, neither of which stood in
-`signoff/pending`. After that run the inl bench's time-out was raised to 60 minutes and trim_step_error was
-listed in `signoff/pending`; CI was not run again.
+`signoff run signoff/odec.toml` ended `SIGNOFF OPEN` with the decoder-slip fault caught by convert_typical, and
+`signoff run signoff/odec_core.toml` ended `SIGNOFF PASS` with both layout faults caught.
 
-At typical a full-scale step is 0.12 and 0.10 LSB off at the end of its period on the extracted core, and
-the held-code clock ripple is 14 mV (settle bench, sim). The switching cell alone, with an ideal flip-flop
-clock, settles to 0.35 / 0.31 LSB at slow (doc/notes/slow-corner-settling.rst); with the real clock tree at
-slow the decoder spread decides the figure (doc/notes/decoder-spread.rst).
+At slow a full-scale step is 0.12 and 0.16 LSB off 200 ps after the flip-flop clock edge, and the held-code
+clock ripple is 11.0 mV (settle bench, CI). The decoder spreads its outputs over 64.7, 134.2 and 39.4 ps at
+typical, slow and fast (`make decoder`, sim), over the architecture's 60 ps at slow. The data window at slow
+still holds it, with the data launched at 158 ps after the clock edge (doc/notes/decoder-spread.rst).
 
-Power by block at typical, from the power bench's own supply for each kind of block (extracted core).
-The first column is the circuit of commit 4ce32a9, the second the scaled retimer latches and clock leaves of
-doc/notes/retimer-power.rst, both `signoff sim signoff/odec.toml power --corner typical`.
+Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
+first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 7eea273, with the scaled
+retimer latches and clock leaves of doc/notes/retimer-power.rst and the thermometer multiplexers in the decoder.
 
-| Block | Before (mW) | After (mW) |
+| Block | Before (mW) | Now (mW) |
 |---|---|---|
 | retimers (master, slave, switch driver) | 42.9 | 29.7 |
 | clock receiver, replica and tree | 22.2 | 17.5 |
 | output current (termination and bench load) | 12.0 | 12.1 |
-| decoder | 9.7 | 9.5 |
+| decoder | 9.7 | 12.2 |
 | comparator and reference cell | 1.8 | 1.8 |
 | core (trim sources off the summing node) | 1.2 | 1.6 |
 | bias | 0.8 | 0.8 |
-| total | 90.7 | 73.0 |
+| total | 90.7 | 75.7 |
 
 ### Data launch
 
@@ -156,12 +158,14 @@ SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. 
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages it
 needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
 
-The CI run of commit 4ce32a9 (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 5,765 s, of which
-signoff run of odec.toml took 5,226 s for its rows and 502 s for its fault. Wall time of the runs with all
-eight cores busy, summed over each bench's runs: inl 14,846 s over fifteen runs (13,400 to 15,500 timepoints
-each, 1,787 s at most, the six that timed out not counted), sfdr 4,952 s over six, glitch 3,175 s over six,
-convert 2,557 s over six, trim 1,215 s over three, power 988 s over two, comparator 449 s over eighteen,
-settle 408 s over two, startup 6 s over three. This is over the 45 minutes that the whole run is held to.
+The CI run of commit 7eea273 (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,824 s, over the 45
+minutes that the whole run is held to. The signoff run of odec.toml took 3,453 s for its rows and 277 s for
+its fault. Wall time of the runs with all eight cores busy, summed over each bench's runs: inl 19,233 s over
+fifteen (13,400 to 16,500 timepoints each, 1,515 s at most), sfdr 2,382 s over six, convert 1,823 s over six,
+glitch 1,507 s over six, power 794 s over two, comparator 435 s over eighteen, trim 375 s over three, settle
+173 s over two, startup 6 s over three. The run of commit 4ce32a9 took 5,765 s, with six inl runs cut off at
+30 minutes. The difference was not split between its causes: the merged netlist of the core, the changed
+retimers and decoder, and the runs that were cut off.
 
 ## Ports of odec_top
 
