@@ -90,15 +90,16 @@ retimer latches and clock leaves of doc/notes/retimer-power.rst and the thermome
 
 | Launch | Corner | Wrong codes | Worst error | Full scale |
 |---|---|---|---|---|
-| 143 ps (30 ps early) | typical | 0 | 0.13 LSB | 9.96 mA |
-| 143 ps | slow | 64 | mixed words, record misaligned (1284 LSB) | not read (-0.28 mA) |
-| 143 ps | fast | 0 | 0.12 LSB | 10.08 mA |
-| 203 ps (30 ps late) | typical | 0 | 0.15 LSB | 9.98 mA |
-| 203 ps | slow | 64 | mixed words, record misaligned (1313 LSB) | not read (-0.28 mA) |
-| 203 ps | fast | 0 | 0.14 LSB | 10.09 mA |
+| 128 ps (30 ps early) | typical | 0 | 0.18 LSB | 9.96 mA |
+| 128 ps | slow | 0 | 0.31 LSB | 9.83 mA |
+| 128 ps | fast | 0 | 0.17 LSB | 10.09 mA |
+| 188 ps (30 ps late) | typical | 0 | 0.19 LSB | 9.99 mA |
+| 188 ps | slow | 1 | 1.75 LSB | 9.85 mA |
+| 188 ps | fast | 0 | 0.17 LSB | 10.09 mA |
 
-These are `make launch` on commit 4388ecd (extracted core). At slow convert fails at the benches' own launch
-too, for the decoder spread, so the launch margin there is not measured.
+These are `make launch` on commit a77b7f1 (extracted core). At slow the window holds the benches' launch
+and 30 ps earlier, but one code is read wrong with the data 30 ps late, so the launch margin at slow is
+under 30 ps on that side.
 
 ### Crossed corners
 
@@ -107,38 +108,40 @@ too, for the decoder spread, so the launch margin there is not measured.
 1.08 V and 85 C (fast_low_supply), slow process at 1.32 V and -20 C (slow_high_supply), and the passives at
 the opposite extreme of the transistors (slow_fast_passives: ss with bcs resistors and capacitors;
 fast_slow_passives: ff with wcs). Figures are from the extracted core and the schematics of the other blocks,
-one run each. The misses are listed in `signoff/pending` under `cross:`.
+one run each. The decoder and settle rows are from commit a77b7f1 (the scaled retimers, the thermometer
+multiplexers and tlaunch 158 ps), the others from commit 4388ecd, whose circuits those benches share. The
+misses are listed in `signoff/pending` under `cross:`.
 
 | Corner | Bench | Figures |
 |---|---|---|
 | fast_cold | comparator | offset_mv 0.04395, noise_mv 0.2591, decision_ns 0.2706 |
-| fast_cold | decoder | dec_spread_ps 49.65, ck_swing 1.417, ck_rise_ps 33.46, window_offset_ps -6.766, ff_errors 0 |
-| fast_cold | settle | settle_ps 156, step_error_rise_lsb 0.02472, step_error_fall_lsb 0.0259 |
+| fast_cold | decoder | dec_spread_ps 37.57, ck_swing 1.427, ck_rise_ps 29.67, window_offset_ps 3.554, ff_errors 0 |
+| fast_cold | settle | settle_ps 161.2, step_error_rise_lsb 0.09472, step_error_fall_lsb 0.0951 |
 | fast_cold | startup | startup_ns 106.7, loop_gain 0.2482 |
 | fast_cold | trim | step_error_pct 14.51, range_low_lsb -0.9333, range_high_lsb 1.02, switch_drop_mv 8.31 |
 | fast_low_supply | comparator | offset_mv 0.01465, noise_mv 0.3813, decision_ns 0.4381 |
-| fast_low_supply | decoder | dec_spread_ps 75.23, ck_swing 1.154, ck_rise_ps 51.89, window_offset_ps -1.061, ff_errors 0 |
-| fast_low_supply | settle | settle_ps 165.7, step_error_rise_lsb 0.1047, step_error_fall_lsb 0.107 |
+| fast_low_supply | decoder | dec_spread_ps 59.59, ck_swing 1.171, ck_rise_ps 45.43, window_offset_ps 6.131, ff_errors 0 |
+| fast_low_supply | settle | settle_ps 162.4, step_error_rise_lsb -0.198, step_error_fall_lsb -0.1896 |
 | fast_low_supply | startup | startup_ns 99.85, loop_gain 0.424 |
 | fast_low_supply | trim | step_error_pct 9.721, range_low_lsb -0.8779, range_high_lsb 0.9105, switch_drop_mv 14.02 |
 | fast_slow_passives | comparator | offset_mv 0.6201, noise_mv 0.4293, decision_ns 0.3414 |
-| fast_slow_passives | decoder | dec_spread_ps 52.24, ck_swing 1.401, ck_rise_ps 37.18, window_offset_ps -4.126, ff_errors 0 |
-| fast_slow_passives | settle | settle_ps 170.9, step_error_rise_lsb 0.1292, step_error_fall_lsb 0.1328 |
+| fast_slow_passives | decoder | dec_spread_ps 39.79, ck_swing 1.411, ck_rise_ps 32.99, window_offset_ps 6.149, ff_errors 0 |
+| fast_slow_passives | settle | settle_ps 179.8, step_error_rise_lsb 0.2775, step_error_fall_lsb 0.2828 |
 | fast_slow_passives | startup | startup_ns 106.2, loop_gain 0.2604 |
 | fast_slow_passives | trim | step_error_pct 13.8, range_low_lsb -0.9228, range_high_lsb 0.9939, switch_drop_mv 10.31 |
 | slow_fast_passives | comparator | offset_mv -0.03418, noise_mv 0.2502, decision_ns 0.8299 |
-| slow_fast_passives | decoder | dec_spread_ps 216.9, ck_swing 1.145, ck_rise_ps 80.64, window_offset_ps 7.529, ff_errors 2 |
-| slow_fast_passives | settle | settle_ps 140, step_error_rise_lsb 0.4443, step_error_fall_lsb 0.3592 |
+| slow_fast_passives | decoder | dec_spread_ps 134, ck_swing 1.182, ck_rise_ps 59.42, window_offset_ps -5.987, ff_errors 0 |
+| slow_fast_passives | settle | settle_ps 203.4, step_error_rise_lsb -0.5792, step_error_fall_lsb -0.5185 |
 | slow_fast_passives | startup | startup_ns 116.3, loop_gain 0.4034 |
 | slow_fast_passives | trim | not measured: ngspice had not finished after 10 minutes (patience = 3 triples every time-out); see build/cross/slow_fast_passives-trim/spec/trim/slow_fast_passives/run.log |
 | slow_high_supply | comparator | offset_mv 0.004883, noise_mv 0.2618, decision_ns 0.4078 |
-| slow_high_supply | decoder | dec_spread_ps 72.95, ck_swing 1.44, ck_rise_ps 45, window_offset_ps 2.425, ff_errors 0 |
-| slow_high_supply | settle | settle_ps 171.6, step_error_rise_lsb 0.03967, step_error_fall_lsb 0.03877 |
+| slow_high_supply | decoder | dec_spread_ps 62.25, ck_swing 1.462, ck_rise_ps 39.49, window_offset_ps 7.614, ff_errors 0 |
+| slow_high_supply | settle | settle_ps 179.6, step_error_rise_lsb 0.1842, step_error_fall_lsb 0.1825 |
 | slow_high_supply | startup | startup_ns 117.8, loop_gain 0.2349 |
 | slow_high_supply | trim | step_error_pct 13.15, range_low_lsb -0.9346, range_high_lsb 1.027, switch_drop_mv 9.823 |
 | slow_hot | comparator | offset_mv -0.004883, noise_mv 0.3659, decision_ns 0.7406 |
-| slow_hot | decoder | dec_spread_ps 213.3, ck_swing 1.088, ck_rise_ps 75.01, window_offset_ps 14.85, ff_errors 2 |
-| slow_hot | settle | settle_ps 219.6, step_error_rise_lsb 0.6392, step_error_fall_lsb 0.5761 |
+| slow_hot | decoder | dec_spread_ps 138.4, ck_swing 1.152, ck_rise_ps 64.2, window_offset_ps -4.248, ff_errors 0 |
+| slow_hot | settle | settle_ps 213.9, step_error_rise_lsb -0.8682, step_error_fall_lsb -0.8715 |
 | slow_hot | startup | startup_ns 132, loop_gain 0.3646 |
 | slow_hot | trim | step_error_pct 14.38, range_low_lsb -0.8634, range_high_lsb 0.8763, switch_drop_mv 18.57 |
 
