@@ -137,10 +137,8 @@ each case. Each finding below carries its fix or its state.
        spread at slow stays over the 60 ps budget.
      - decoder bench at every corner (``make decoder``, signoff sim, schematic), which prints the spread,
        the spread within one word pair, the latencies, the window offset and the flip-flop bits read wrong;
-       convert at slow reads 64 wrong codes on the extracted core: the levels run 1 to 3 LSB off and one
-       period early (mixed words in a 31 ps window), so the measurement aligns the record wrongly and
-       reads a worst error of 1269 LSB and a full scale of -0.29 mA. sfdr (43.3 dBc) and glitch (0.16 pV.s)
-       are met at slow all the same (signoff sim).
+       convert at every corner (no wrong code in the CI run of commit 7eea273, extracted core, where
+       before the multiplexers it read 64 wrong codes at slow from mixed words); make launch.
    * - F3
      - Clock kick. With a code held, the output carried 57 mV of ripple at the clock rate.
      - moderate
