@@ -57,7 +57,7 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 | core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, CI | yes |
 | stretch: power_5gs | at most 80 mW | 81.9 mW | typical | extracted, CI | no |
 | stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.60 LSB), 0 at fast; slow not measured | typical, fast | extracted, CI | no |
-| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5, 44.6 dBc; 0.195, 0.153 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
+| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.6 and 44.5 dBc, 0.195 and 0.153 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
 | stretch: the 5 GS/s rows at slow | | not measured: the flip-flop clock has fewer than four rising edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
