@@ -148,3 +148,16 @@ On the extracted core, with the switch finger counts of the drawing (sign switch
 is the one from code -1 to code 0 (0.110 LSB), the sign unit less the three trim sources, so the series stack
 of the sign unit's tenth gives less at slow there than on the schematic. A longer stack cannot mend it alone,
 because the same step is already 0.136 LSB at fast. Not fixed; the row stands in signoff/pending.
+
+Open
+----
+
+The step from code -1 to code 0 is the sign unit less the three trim sources, 1.1 less 0.96 units, so a
+change of 1% in the ratio of the two sums moves that step by 8% of its size. In the CI runs of commits
+4ce32a9 and 7eea273 it was 0.110 LSB at slow and 0.136 LSB at fast, a swing of 0.026 LSB against a window of
+0.025 LSB, so no size of the present parts meets 10% at all three corners. The sums mix single fingers (the
+unit, the 4/8 source) with stacks of two and four fingers (the 2/8 and 1/8 sources, the sign unit's tenth),
+whose shares move differently with the corner. Structures in which the sign unit and the trim sources are
+made of the same parts were not tried, for example the trim sources taken by equal division from one
+source beside the cell, with the sign unit's tenth as one more share of it. The cost is the current of the
+shares that are not used, and a redrawn core.
