@@ -149,15 +149,34 @@ is the one from code -1 to code 0 (0.110 LSB), the sign unit less the three trim
 of the sign unit's tenth gives less at slow there than on the schematic. A longer stack cannot mend it alone,
 because the same step is already 0.136 LSB at fast. Not fixed; the row stands in signoff/pending.
 
-Open
-----
-
 The step from code -1 to code 0 is the sign unit less the three trim sources, 1.1 less 0.96 units, so a
-change of 1% in the ratio of the two sums moves that step by 8% of its size. In the CI runs of commits
-4ce32a9 and 7eea273 it was 0.110 LSB at slow and 0.136 LSB at fast, a swing of 0.026 LSB against a window of
-0.025 LSB, so no size of the present parts meets 10% at all three corners. The sums mix single fingers (the
-unit, the 4/8 source) with stacks of two and four fingers (the 2/8 and 1/8 sources, the sign unit's tenth),
-whose shares move differently with the corner. Structures in which the sign unit and the trim sources are
-made of the same parts were not tried, for example the trim sources taken by equal division from one
-source beside the cell, with the sign unit's tenth as one more share of it. The cost is the current of the
-shares that are not used, and a redrawn core.
+change of 1% in the ratio of the two sums moves that step by 8% of its size. In the CI run of commit 7eea273
+(extracted core) it was 0.110, 0.119 and 0.123 LSB at slow, typical and fast, so only slow missed, and the
+largest error at typical and fast (8.0% and 8.9%) came from the step from code -5 to code -4, the 4/8 source
+less the 2/8 and 1/8 sources, which the sign unit's tenth does not enter.
+
+The tenth was widened in a copy of the project, in the schematic and in the layout script together, and
+the core was drawn and extracted again (``signoff sim signoff/odec.toml trim`` at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tenth
+     - Step from -1 to 0 (LSB), slow / typical / fast
+     - Step error, slow / typical / fast
+     - Range high at slow (LSB)
+   * - four 5.2 um fingers (circuit, CI of 7eea273)
+     - 0.110 / 0.119 / 0.123
+     - 12.1 / 8.0 / 8.9%
+     - +0.970
+   * - four 5.4 um fingers
+     - 0.116 / 0.124 / 0.129
+     - 7.6 / 8.0 / 8.8%
+     - +0.976
+   * - four 5.5 um fingers
+     - 0.118 / 0.127 / 0.131
+     - 5.4 / 8.0 / 8.8%
+     - +0.978
+
+Four 5.5 um fingers meet the row at every corner on the extracted core. The change was not taken into the
+circuit, because the whole of CI could not be run on it.
