@@ -178,5 +178,5 @@ the core was drawn and extracted again (``signoff sim signoff/odec.toml trim`` a
      - 5.4 / 8.0 / 8.8%
      - +0.978
 
-Four 5.5 um fingers meet the row at every corner on the extracted core. The change was not taken into the
-circuit, because the whole of CI could not be run on it.
+Four 5.5 um fingers meet the row at every corner on the extracted core, and they are now the circuit.
+``signoff run signoff/odec_core.toml`` passed on the redrawn core (full scale 10.04, 10.13 and 10.10 mA).
