@@ -178,5 +178,9 @@ the core was drawn and extracted again (``signoff sim signoff/odec.toml trim`` a
      - 5.4 / 8.0 / 8.8%
      - +0.978
 
-Four 5.5 um fingers meet the row at every corner on the extracted core, and they are now the circuit.
-``signoff run signoff/odec_core.toml`` passed on the redrawn core (full scale 10.04, 10.13 and 10.10 mA).
+Four 5.5 um fingers meet the row at every corner on the extracted core, and ``signoff run
+signoff/odec_core.toml`` passed on the redrawn core (full scale 10.04, 10.13 and 10.10 mA). In a whole CI run
+with them (commit 3377a5e) the trim bench read 8.0, 5.4 and 8.8% and every other transistor row was met, but
+two of the fifteen inl runs stopped in the calibration with "Timestep too small" (typical sample 1 at
+68 ns, slow sample 1 at 165 ns), so inl and dnl were not judged and the run failed. The cause was not traced,
+and the 5.2 um fingers were put back until it is.
