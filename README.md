@@ -168,7 +168,10 @@ fifteen (13,400 to 16,500 timepoints each, 1,515 s at most), sfdr 2,382 s over s
 glitch 1,507 s over six, power 794 s over two, comparator 435 s over eighteen, trim 375 s over three, settle
 173 s over two, startup 6 s over three. The run of commit 4ce32a9 took 5,765 s, with six inl runs cut off at
 30 minutes. The difference was not split between its causes: the merged netlist of the core, the changed
-retimers and decoder, and the runs that were cut off.
+retimers and decoder, and the runs that were cut off. A later run on commit 3377a5e, with the sign unit's tenth
+widened to 5.5 um fingers, took 3,271 s and met trim_step_error at every corner (8.0, 5.4 and 8.8%), but two
+inl runs stopped with a timestep too small and the run ended `SIGNOFF FAIL`, so that change was taken back
+(doc/notes/trim-steps.rst).
 
 ## Ports of odec_top
 
