@@ -320,7 +320,10 @@ schematics, tlaunch 173 ps).
      - 1, 1.01
      - 0, 0.19
 
-Before the change, with the scaled retimers, the decoder at slow spread over 279 to 473 ps, and M6 alone
+With tlaunch at 173 ps convert at slow read one wrong code, and before the change three: in a scratch copy
+of that run (schematic of the other blocks, extracted core) L1 for the first code crossed 31 ps before the
+retimer's edge, and the retimer never took it. Launching the data at 158 ps moves the edge later in the
+window, and convert at slow then reads no wrong code. Before the change, with the scaled retimers, the decoder at slow spread over 279 to 473 ps, and M6 alone
 over 279 to 472 ps. The remaining spread at slow comes from L1 and L0 (the XOR pulses). The power bench at
 typical reads 75.7 mW in all, 12.2 mW of it in the decoder.
 

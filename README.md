@@ -29,8 +29,8 @@ The core (unit array, trim sources, switch pairs, cascodes) is drawn by `layout/
 bench of `signoff/odec.toml` simulates it extracted (capacitance only), with the other blocks from their
 schematics. Magic writes each finger as a transistor of its own, 886 in all, so `layout/merge_fingers.py`
 turns the fingers of one size on the same four nets into one device with m and drops the dummies whose four
-terminals are one net, which leaves 189 (`make extracted`). The settle bench at typical gave the same
-output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
+terminals are one net, which leaves 189 (`make extracted`). The settle bench at typical (signoff sim, once on
+each netlist) gave the same output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
 on the merged netlist against 270 fF on Magic's.
 
 "CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 7eea273 with an empty HOME; "sim" is
