@@ -86,10 +86,10 @@ xu7 n VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 xu8 sign VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2
 * the tenth of a unit that makes the sign unit 1.1 units, four fingers in series beside
 * the trim sources, so that the unit in the array stays a plain unit
-xu8a sign VBN s8m1 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
-xu8b s8m1 VBN s8m2 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
-xu8c s8m2 VBN s8m3 VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
-xu8d s8m3 VBN VSS VSS sg13_lv_nmos w=5.2u l=0.3u ng=1
+xu8a sign VBN s8m1 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xu8b s8m1 VBN s8m2 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xu8c s8m2 VBN s8m3 VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xu8d s8m3 VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
 xs3n n T3B sign VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xs3v VDD T3 sign VSS sg13_lv_nmos w=16u l=0.13u ng=8
 

@@ -61,9 +61,15 @@ cws1 SP VSS 0.5f
 * wire estimate
 cws2 SN VSS 0.5f
 
+* switch driver, unclocked
+xdrv SP SN QP QN VBN VDD VSS odec_swdrv units={units}
+.ends odec_retimer
+
 * switch driver, 175 uA per unit
 * an unclocked pair between latch and switch gates. it settles the gates with its own rc and
 * keeps the slave's clock kick and the master's feedthrough in hold off the switch sources.
+.subckt odec_swdrv SP SN QP QN VBN VDD VSS params: units=8
+.param size={units+0.4}
 xbtail BT VBN VSS VSS sg13_lv_nmos w={size*11u} l=0.3u ng={2*units}
 * the narrow input pair keeps the slave's load in scale and leaves the driver tail near triode
 * at slow, where the smaller gate swing moves less charge at the switch source
@@ -81,4 +87,4 @@ xbload2 VDD QN VSS rppd w={size*0.5u} l=3.8u
 cwq1 QP VSS 1f
 * wire estimate
 cwq2 QN VSS 1f
-.ends odec_retimer
+.ends odec_swdrv

@@ -12,7 +12,7 @@ SIGN_SWITCH = (16.0, 0.13, 8)
 TRIM_SWITCH = {2: (8.0, 0.13, 4), 1: (4.0, 0.13, 2), 0: (2.5, 0.13, 1)}
 # fingers in series: (finger width, length, fingers)
 TRIM_SOURCE = {2: (5.6, 0.3, 1), 1: (5.5, 0.3, 2), 0: (5.5, 0.3, 4)}
-SIGN_TENTH = (5.2, 0.3, 4)
+SIGN_TENTH = (5.5, 0.3, 4)
 # MIM decoupling capacitor on each CM line, (width, length) of the MIM, or None
 CM_DECAP = (25.8, 25.8)
 

@@ -53,12 +53,19 @@ def tone_sequence(cycles):
 
 INL_WARMUP = 4
 INL_BURST = [0] * INL_WARMUP + list(range(CODES)) + [0] * 4
-INL_GAP = 920
+INL_GAP = 240
+INL_STEP = 2e-9
 
 
 def inl_sequence():
-    """Ramp, calibration with the clock stopped, ramp again; one code a period of the inl bench's own clock."""
+    """Ramp, calibration, ramp again; one code a step of INL_STEP at the switch drivers, in binary order."""
     return INL_BURST + [0] * INL_GAP + INL_BURST
+
+
+def thermometer(code):
+    """Switch-driver bits of a code, by cell: seven thermometer cells of eight units, then the binary cells."""
+    bits = {f"m{k}": int(code >> 3 >= k) for k in range(1, 8)}
+    return bits | {f"l{b}": (code >> b) & 1 for b in (2, 1, 0)}
 
 
 # words 6, 4 and 2 gray bits apart, each changing as many decoder outputs as the walk allows
@@ -67,13 +74,15 @@ DECODER = {"warmup": [0] * 4, "codes": CONVERT["codes"] + DECODER_STRESS, "tail"
 
 
 def inl_marks():
-    """Periods of the inl run: calibration starts four after the first ramp, the trims are read where the
-    second ramp starts, and the run ends four after it."""
-    return {"tcal": len(INL_BURST) + 4, "tread": len(INL_BURST) + INL_GAP, "stop": 2 * len(INL_BURST) + INL_GAP + 4}
+    """Steps of the inl run: calibration starts where the first ramp's burst ends, the trims are read where the
+    second burst starts, and the run ends with it."""
+    return {"tcal": len(INL_BURST), "tread": len(INL_BURST) + INL_GAP, "stop": 2 * len(INL_BURST) + INL_GAP}
 
 
-def inl_clock_periods():
-    return list(range(len(INL_BURST))) + list(range(len(INL_BURST) + INL_GAP, 2 * len(INL_BURST) + INL_GAP))
+def inl_ramp_steps():
+    """Step index of every ramp code, before and after calibration."""
+    second = len(INL_BURST) + INL_GAP
+    return ([INL_WARMUP + code for code in range(CODES)], [second + INL_WARMUP + code for code in range(CODES)])
 
 
 SEQUENCES = {

@@ -4,30 +4,20 @@ import re
 
 import numpy as np
 
-from codes import CODES, INL_BURST, INL_WARMUP
-from common import END_OF_PERIOD, align, main, period_ends, record, run_folder
-from dac import MeasureError, crossings, endpoint_linearity
+from codes import INL_STEP, inl_ramp_steps
+from common import main, run_folder
+from dac import MeasureError, endpoint_linearity, load_wrdata, sample
 
-PERIOD = 0.5e-9
 CELLS = 7
+# a code is read a tenth of a step before the next one is applied, well after its 100 ps edge
+READ_AT = 0.9
 
 
-def bursts(edges):
-    """The clock edges split where the clock was stopped."""
-    gaps = np.nonzero(np.diff(edges) > 1.5 * PERIOD)[0]
-    if gaps.size != 1:
-        raise MeasureError(f"expected two clock bursts, found {gaps.size + 1}")
-    return edges[:gaps[0] + 1], edges[gaps[0] + 1:]
-
-
-def linearity(data, edges):
-    # an edge too early for its end-of-period sample is dropped; the alignment takes up the shift
-    edges = edges[edges - END_OF_PERIOD * PERIOD >= data["time"][0]]
-    at_edges = period_ends(data, edges, PERIOD)
-    shift = align(at_edges, INL_BURST)
-    levels = at_edges[INL_WARMUP + shift:INL_WARMUP + shift + CODES]
-    if levels.size != CODES:
-        raise MeasureError("the burst ends before the ramp reaches the output")
+def linearity(data, steps):
+    """Endpoint INL and DNL of the codes applied at the given steps, read from the stimulus' own timing."""
+    levels = sample(data["time"], data["vdiff"], (np.asarray(steps) + READ_AT) * INL_STEP)
+    if levels[-1] <= levels[0]:
+        raise MeasureError("the output falls as the code rises (outputs exchanged)")
     inl, dnl, _ = endpoint_linearity(levels)
     return float(np.abs(inl).max()), float(np.abs(dnl).max())
 
@@ -50,10 +40,10 @@ def trim_codes(supply):
 
 
 def measure():
-    data = record("inl.dat")
+    data = load_wrdata(run_folder() / "inl.dat", ["v(outp)", "v(outn)", "v(vdd)"])
+    data["vdiff"] = data["v(outn)"] - data["v(outp)"]
     supply = float(np.median(data["v(vdd)"]))
-    edges = crossings(data["time"], data["v(xdut.ckm1)"], supply / 2, rising=True)
-    before, after = bursts(edges)
+    before, after = inl_ramp_steps()
     inl_before, dnl_before = linearity(data, before)
     inl_after, dnl_after = linearity(data, after)
     figures = {"inl_lsb": inl_after, "dnl_lsb": dnl_after, "inl_before_lsb": inl_before, "dnl_before_lsb": dnl_before}

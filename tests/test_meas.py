@@ -289,6 +289,47 @@ def test_trim_codes_refuse_an_unfinished_calibration(tmp_path, monkeypatch):
         inl.trim_codes(1.2)
 
 
+def write_inl_record(folder, before, after, swapped=False):
+    """Output record of the inl bench: each ramp code held one step, with the levels given in LSB."""
+    first, second = codes.inl_ramp_steps()
+    steps = 2 * len(codes.INL_BURST) + codes.INL_GAP
+    level = np.zeros(steps)
+    level[first] = before
+    level[second] = after
+    time = np.repeat(np.arange(steps) * codes.INL_STEP, 2) + np.tile([1e-10, codes.INL_STEP - 1e-12], steps)
+    vdiff = np.repeat(level, 2) * 7.94e-3 * (-1 if swapped else 1)
+    rows = np.column_stack([time, 1.0 - vdiff / 2, 1.0 + vdiff / 2, np.full(time.size, 1.2)])
+    header = "time v(outp) v(outn) v(vdd)\n"
+    (folder / "inl.dat").write_text(header + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows))
+
+
+def test_inl_reads_each_ramp_at_its_own_steps(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    before = np.arange(64.0)
+    before[20] += 0.3
+    after = np.arange(64.0)
+    after[41] -= 0.1
+    write_inl_record(tmp_path, before, after)
+    data = load_wrdata(tmp_path / "inl.dat", ["v(outp)", "v(outn)", "v(vdd)"])
+    data["vdiff"] = data["v(outn)"] - data["v(outp)"]
+    first, second = codes.inl_ramp_steps()
+    assert inl.linearity(data, first)[0] == pytest.approx(0.3)
+    assert inl.linearity(data, second)[0] == pytest.approx(0.1)
+    assert inl.linearity(data, second)[1] == pytest.approx(0.1)
+
+
+def test_inl_refuses_exchanged_outputs_and_a_short_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_inl_record(tmp_path, np.arange(64.0), np.arange(64.0), swapped=True)
+    data = load_wrdata(tmp_path / "inl.dat", ["v(outp)", "v(outn)", "v(vdd)"])
+    data["vdiff"] = data["v(outn)"] - data["v(outp)"]
+    with pytest.raises(MeasureError):
+        inl.linearity(data, codes.inl_ramp_steps()[0])
+    short = {name: values[:200] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        inl.linearity(short, codes.inl_ramp_steps()[1])
+
+
 def test_decoder_outputs_follow_the_binary_code():
     assert decoder.bits(0) == [0] * 10
     assert decoder.bits(0b011101) == [1, 1, 1, 0, 0, 0, 0, 1, 0, 1]

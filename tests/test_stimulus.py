@@ -20,3 +20,19 @@ def test_data_edges_follow_the_gray_code():
     bit1 = next(line for line in lines if line.startswith("vd1 "))
     assert "{1*per+tlaunch+30p} {vdd*1}" in bit0 and "{2*per+tlaunch+30p} {vdd*0}" in bit0
     assert "{2*per+tlaunch+30p} {vdd*1}" in bit1 and "1*per" not in bit1
+
+
+def test_thermometer_bits_of_a_code():
+    bits = stimulus.thermometer(0b011101)
+    assert [bits[f"m{k}"] for k in range(1, 8)] == [1, 1, 1, 0, 0, 0, 0]
+    assert (bits["l2"], bits["l1"], bits["l0"]) == (1, 0, 1)
+
+
+def test_driver_sources_switch_true_and_complement():
+    lines = stimulus.driver_sources([0, 8, 9])
+    true1 = next(line for line in lines if line.startswith("vspm1 "))
+    complement1 = next(line for line in lines if line.startswith("vsnm1 "))
+    true0 = next(line for line in lines if line.startswith("vspl0 "))
+    assert true1.startswith("vspm1 spm1s 0 pwl(\n+ 0 {vdd-slave}") and "{1*step+100p} {vdd}" in true1
+    assert "{1*step+100p} {vdd-slave}" in complement1
+    assert "{2*step+100p} {vdd}" in true0 and "1*step" not in true0
