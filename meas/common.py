@@ -2,6 +2,7 @@
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,11 @@ from dac import MeasureError, crossings, load_wrdata, sample
 
 BENCH_LOAD_OHM = 50.0
 END_OF_PERIOD = 0.2
+# pin clock edge n crosses at n periods plus half the 25 ps ramp of the clock sources (benches/clock.inc)
+PIN_EDGE = 12.5e-12
+# a working converter reads within a fraction of an LSB of its line; a wrong pairing reads tens of LSB off
+MISFIT_RMS_LSB = 2.0
+MISFIT_WORST_LSB = 16.0
 
 
 def run_folder():
@@ -68,22 +74,68 @@ def main(measure):
         sys.exit(1)
 
 
-def align(at_edges, sequence, shifts=range(0, 7)):
-    """The shift s for which at_edges[j] follows sequence[j - s] best on a straight line, and the fit's rms."""
-    best = None
-    for shift in shifts:
-        pairs = [(sequence[j - shift], at_edges[j]) for j in range(len(at_edges)) if 0 <= j - shift < len(sequence)]
-        if len(pairs) < len(sequence) - 2:
+@dataclass
+class Timing:
+    """The flip-flop clock's edges and readings, paired with the pin periods and the words of the stimulus."""
+
+    edges: np.ndarray
+    readings: np.ndarray
+    first_period: int
+    latency: int
+    insertion: float
+    slope: float
+    rms_lsb: float
+    worst_lsb: float
+
+    def sampling_edge(self, word):
+        """Index of the flip-flop edge that samples the word launched in period word."""
+        return word + self.latency - self.first_period
+
+    def reading(self, word):
+        """The output of a word, read ahead of the flip-flop edge that follows its sampling edge."""
+        return self.readings[self.sampling_edge(word) + 1]
+
+    def figures(self):
+        return {"latency_periods": self.latency, "insertion_ps": self.insertion * 1e12,
+                "clock_start_periods": self.first_period, "fit_rms_lsb": self.rms_lsb}
+
+
+def align(data, period, sequence, words, either_sign=False):
+    """Pairs every flip-flop clock edge with the pin period that made it and every word with the edge that samples it.
+
+    The word launched in period n is read ahead of the edge after its sampling edge, and the pairing whose readings
+    follow the codes of words best on a straight line is taken, out of every pairing the record holds. The flip-flop
+    clock can drop its first edges while it starts, so the record cannot tell a late start from a clock path one
+    period longer. The clock path replicates the input buffer and decoder but not the launch delay, so the first
+    edge that can sample a word is that of the pin edge after its launch; the pairing is read that way unless the
+    output shows a later edge.
+    """
+    edges = clock_edges(data, period)
+    readings = period_ends(data, edges, period)
+    words = np.asarray(list(words))
+    codes = np.asarray(sequence, dtype=float)[words]
+    if np.ptp(codes) == 0:
+        raise MeasureError("the sequence holds one code only")
+
+    # reading 0 precedes the first edge, so it holds no sampled word, and no edge comes before its pin edge
+    latest_start = int((edges[0] - PIN_EDGE) // period)
+    fits = []
+    for shift in range(max(-int(words.min()), 1 - latest_start), edges.size - 1 - int(words.max())):
+        level = readings[words + shift + 1]
+        slope, offset = np.polyfit(codes, level, 1)
+        if slope == 0:
             continue
-        code, level = np.array(pairs, dtype=float).T
-        if np.ptp(code) == 0:
-            raise MeasureError("the sequence holds one code only")
-        slope, offset = np.polyfit(code, level, 1)
-        rms = float(np.sqrt(np.mean((level - slope * code - offset) ** 2)))
-        if best is None or rms < best[1]:
-            best = (shift, rms, slope)
-    if best is None:
-        raise MeasureError("the record is too short to align with its sequence")
-    if best[2] <= 0:
+        error = (level - slope * codes - offset) / abs(slope)
+        fits.append((float(np.sqrt(np.mean(error ** 2))), float(np.abs(error).max()), shift, float(slope)))
+    if not fits:
+        raise MeasureError("the record is too short to hold the sequence")
+    rms, worst, shift, slope = min(fits)
+    if rms > MISFIT_RMS_LSB or worst > MISFIT_WORST_LSB:
+        raise MeasureError(f"the output fits no pairing with the stimulus: at best {rms:.2f} LSB rms, {worst:.1f} LSB worst")
+    if slope < 0 and not either_sign:
         raise MeasureError("the output falls as the code rises (outputs exchanged)")
-    return best[0]
+
+    latency = max(1, shift)
+    first = latency - shift
+    insertion = float(np.median(edges - (first + np.arange(edges.size)) * period - PIN_EDGE))
+    return Timing(edges, readings, first, latency, insertion, slope, rms, worst)

@@ -4,32 +4,37 @@ import os
 
 import numpy as np
 
-from codes import CODES, CONVERT
-from common import clock_edges, effective_load, main, period_ends, record
-from dac import MeasureError
+from codes import CODES, CONVERT, SEQUENCES
+from common import align, effective_load, main, record
 
 FULL_SCALE_A = 10e-3
 FULL_SCALE_TOLERANCE = 0.02
-LATENCIES = range(0, 5)
 
 
-def levels_by_latency(vdiff_at_edges, latency):
-    """Output level of every code, taking the output before edge n + 1 as the word launched latency periods earlier."""
+def code_words():
+    """Periods of the sequence that launch the 64 codes."""
     start = len(CONVERT["warmup"])
-    codes = CONVERT["codes"]
+    return range(start, start + len(CONVERT["codes"]))
+
+
+def code_levels(timing):
+    """Output level of every code, each read in the period after the edge that samples it."""
+    sequence = SEQUENCES["convert"]
     levels = np.full(CODES, np.nan)
-    for index, code in enumerate(codes):
-        edge = start + index + latency + 1
-        if edge >= len(vdiff_at_edges):
-            raise MeasureError("the record ends before the last code reaches the output")
-        levels[code] = vdiff_at_edges[edge]
+    for word in code_words():
+        levels[sequence[word]] = timing.reading(word)
     return levels
+
+
+def line_errors(levels):
+    """Error of every code against the line through codes 0 and 63, in LSB."""
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    return (levels - (levels[0] + lsb * np.arange(CODES))) / abs(lsb) if lsb else np.full(CODES, np.inf)
 
 
 def wrong_codes(levels, load_ohm):
     """Codes off the endpoint line by more than half an LSB, all of them if full scale is wrong in size or sign."""
-    lsb = (levels[-1] - levels[0]) / (CODES - 1)
-    errors = (levels - (levels[0] + lsb * np.arange(CODES))) / abs(lsb) if lsb else np.full(CODES, np.inf)
+    errors = line_errors(levels)
     full_scale = (levels[-1] - levels[0]) / (2 * load_ohm)
     wrong = int(np.sum(np.abs(errors) > 0.5))
     if not abs(full_scale - FULL_SCALE_A) <= FULL_SCALE_TOLERANCE * FULL_SCALE_A:
@@ -40,17 +45,14 @@ def wrong_codes(levels, load_ohm):
 def measure():
     period = 1 / float(os.environ.get("SIGNOFF_FCLK", "4e9"))
     data = record("convert.dat")
-    edges = clock_edges(data, period)
-    at_edges = period_ends(data, edges, period)
+    # exchanged outputs still pair with the stimulus, and then fail every code on the sign of full scale
+    timing = align(data, period, SEQUENCES["convert"], code_words(), either_sign=True)
     load, term = effective_load(data)
-    # the pipeline depth is found from the record; a wrong depth cannot fit a shuffled order
-    results = [(latency, *wrong_codes(levels_by_latency(at_edges, latency), load)) for latency in LATENCIES
-               if len(CONVERT["warmup"]) + len(CONVERT["codes"]) + latency < len(at_edges)]
-    if not results:
-        raise MeasureError("the record is too short for any latency")
-    latency, wrong, error, full_scale = min(results, key=lambda result: (result[1], result[2]))
-    return {"wrong_codes": wrong, "max_error_lsb": error, "fullscale_ma": full_scale * 1e3,
-            "latency_periods": latency, "term_ohm": term}
+    levels = code_levels(timing)
+    wrong, error, full_scale = wrong_codes(levels, load)
+    off_line = int(np.sum(np.abs(line_errors(levels)) > 0.5))
+    return {"wrong_codes": wrong, "off_line_codes": off_line, "max_error_lsb": error, "fullscale_ma": full_scale * 1e3,
+            **timing.figures(), "term_ohm": term}
 
 
 if __name__ == "__main__":

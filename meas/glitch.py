@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from codes import SEQUENCES
-from common import align, clock_edges, main, period_ends, record
+from common import align, main, record
 from dac import MeasureError, crossings, glitch_impulse, glitch_impulse_periodic, worst
 
 CELLS = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "l2", "l1", "l0"]
@@ -34,16 +34,16 @@ def measure():
     extra += [f"v(xdut.q{side}{cell[1:] if cell[0] == 'm' else cell})" for cell in CELLS for side in "pn"]
     data = record("glitch.dat", extra)
     sequence = SEQUENCES["glitch"]
-    edges = clock_edges(data, period)
-    at_edges = period_ends(data, edges, period)
-    shift = align(at_edges, sequence)
+    # the boundary steps and the held codes around them, without the zeros at either end
+    timing = align(data, period, sequence, range(4, len(sequence) - 4))
+    edges, at_edges = timing.edges, timing.readings
 
     impulses, raw, delays = [], [], {}
     for n in range(1, len(sequence)):
         before, after = sequence[n - 1], sequence[n]
         if before == after or max(before, after) % 8 or abs(after - before) != 1:
             continue
-        edge = n + shift - 1
+        edge = timing.sampling_edge(n)
         if edge + 3 >= len(edges):
             raise MeasureError("the record ends inside a glitch window")
         impulses.append(glitch_impulse_periodic(data["time"], data["vdiff"], edges[edge], period, 2, 2))
@@ -60,7 +60,7 @@ def measure():
                "impulse_raw_pvs": abs(worst(raw)[0]) * 1e12}
     figures |= {f"delay_{cell}_ps": delays[cell] * 1e12 for cell in CELLS}
     figures["delay_spread_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
-    return figures
+    return figures | timing.figures()
 
 
 if __name__ == "__main__":

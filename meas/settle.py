@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from codes import CODES, SEQUENCES, SETTLE_HOLD
-from common import align, clock_edges, main, period_ends, record
+from common import align, main, record
 from dac import MeasureError, settling_time_periodic, worst
 
 SETTLED_AFTER = 4
@@ -31,16 +31,15 @@ def measure():
     period = 1 / float(os.environ.get("SIGNOFF_FCLK", "4e9"))
     data = record("settle.dat")
     sequence = SEQUENCES["settle"]
-    edges = clock_edges(data, period)
-    at_edges = period_ends(data, edges, period)
-    shift = align(at_edges, sequence)
+    steps = [n for n in range(1, len(sequence)) if sequence[n] != sequence[n - 1]]
+    # from the level before the first step to the end of the last step's hold
+    timing = align(data, period, sequence, range(steps[0] - SETTLED_AFTER - 1, steps[-1] + SETTLE_HOLD))
+    edges, at_edges = timing.edges, timing.readings
     times = []
     errors = []
     ripple = 0.0
-    for n in range(1, len(sequence)):
-        if sequence[n] == sequence[n - 1]:
-            continue
-        edge = n + shift - 1
+    for n in steps:
+        edge = timing.sampling_edge(n)
         end = edge + SETTLE_HOLD
         if end >= len(edges):
             raise MeasureError("the record ends before the step has been held")
@@ -59,7 +58,7 @@ def measure():
             "step_error_rise_lsb": rise_first, "step_error_fall_lsb": fall_first,
             "step_error_rise_next_lsb": rise_second, "step_error_fall_next_lsb": fall_second,
             "step_precursor_lsb": worst([rise_before, fall_before])[0],
-            "lsb_mv": lsb * 1e3, "ripple_mv": ripple * 1e3}
+            "lsb_mv": lsb * 1e3, "ripple_mv": ripple * 1e3, **timing.figures()}
 
 
 if __name__ == "__main__":

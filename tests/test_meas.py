@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 import codes
+import common
 import convert
 import decoder
 import inl
 import settle
+import sfdr
 from dac import (MeasureError, crossings, endpoint_linearity, glitch_impulse, glitch_impulse_periodic, load_wrdata,
                  settling_time, settling_time_periodic,
                  spectrum_figures, worst)
@@ -188,14 +190,135 @@ def test_convert_fails_every_code_with_outputs_exchanged():
     assert convert.wrong_codes(-ideal_levels(), 25.0)[0] == 64
 
 
-def test_convert_latency_alignment():
-    at_edges = np.zeros(80)
-    start = len(convert.CONVERT["warmup"])
-    for index, code in enumerate(convert.CONVERT["codes"]):
-        at_edges[start + index + 2 + 1] = ideal_levels()[code]
-    levels = convert.levels_by_latency(at_edges, 2)
-    assert np.allclose(levels, ideal_levels())
-    assert convert.wrong_codes(convert.levels_by_latency(at_edges, 1), 25.0)[0] > 32
+PERIOD = 250e-12
+SUPPLY = 1.2
+
+
+def clocked_record(folder, name, sequence, levels, periods, start=0, insertion=430e-12, latency=1, tau=15e-12,
+                   missing=None):
+    """A bench record in which the flip-flop clock follows pin edge n + start on, and the output settles
+    exponentially to the word launched latency periods before each edge."""
+    time = np.arange(0, periods * PERIOD, 2e-12)
+    pins = np.arange(start, periods)
+    edges = pins * PERIOD + common.PIN_EDGE + insertion
+    keep = (edges < time[-1] - PERIOD) & (pins != missing)
+    pins, edges = pins[keep], edges[keep]
+
+    # the clock ramps 20 ps each way, so its crossing of half the supply falls exactly on the edge
+    corners = np.ravel([[edge - 10e-12, edge + 10e-12, edge + PERIOD / 2 - 10e-12, edge + PERIOD / 2 + 10e-12]
+                        for edge in edges])
+    clock = np.interp(time, corners, np.tile([0.0, SUPPLY, SUPPLY, 0.0], edges.size), left=0.0, right=0.0)
+
+    output = np.full(time.size, levels[sequence[0]])
+    for index, (pin, edge) in enumerate(zip(pins, edges)):
+        word = min(max(pin - latency, 0), len(sequence) - 1)
+        after = time >= edge
+        if index + 1 < edges.size:
+            after &= time < edges[index + 1]
+        begin = np.interp(edge, time, output)
+        target = levels[sequence[word]]
+        output[after] = target + (begin - target) * np.exp(-(time[after] - edge) / tau)
+        output[time >= (edges[index + 1] if index + 1 < edges.size else time[-1])] = output[after][-1]
+
+    columns = {"time": time, "v(outp)": 1.0 - output / 2, "v(outn)": 1.0 + output / 2,
+               "v(vdd)": np.full(time.size, SUPPLY), "v(xdut.ckm1)": clock,
+               "v(replica)": np.full(time.size, SUPPLY - 0.25), "i(virep)": np.full(time.size, 5e-3)}
+    rows = np.column_stack(list(columns.values()))
+    np.savetxt(folder / name, rows, header=" ".join(columns), comments="", fmt="%.12g")
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FCLK", str(1 / PERIOD))
+    return tmp_path
+
+
+@pytest.mark.parametrize("start", [0, 1, 2])
+def test_convert_reads_codes_however_late_the_clock_starts(run, start):
+    levels = ideal_levels()
+    lsb = levels[1] - levels[0]
+    levels[20] += 0.3 * lsb
+    levels[45] -= 0.7 * lsb
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=start)
+    figures = convert.measure()
+    assert figures["wrong_codes"] == 1 and figures["off_line_codes"] == 1
+    assert figures["max_error_lsb"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["fullscale_ma"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["latency_periods"] == 1
+    assert figures["insertion_ps"] == pytest.approx(430.0, abs=0.5)
+    assert figures["clock_start_periods"] == start
+
+
+def test_convert_finds_a_longer_latency(run):
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 82, latency=3, insertion=300e-12)
+    figures = convert.measure()
+    assert figures["wrong_codes"] == 0
+    assert figures["latency_periods"] == 3 and figures["clock_start_periods"] == 0
+    assert figures["insertion_ps"] == pytest.approx(300.0, abs=0.5)
+
+
+def test_convert_counts_every_code_with_outputs_exchanged(run):
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], -ideal_levels(), 82, start=2)
+    figures = convert.measure()
+    assert figures["wrong_codes"] == 64 and figures["fullscale_ma"] == pytest.approx(-10.0, abs=1e-3)
+
+
+def test_convert_refuses_an_output_that_fits_no_pairing(run):
+    levels = np.random.default_rng(7).permutation(ideal_levels())
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=1)
+    with pytest.raises(MeasureError, match="fits no pairing"):
+        convert.measure()
+
+
+def test_convert_refuses_a_clock_that_misses_an_edge(run):
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 82, start=1, missing=40)
+    with pytest.raises(MeasureError, match="misses or adds"):
+        convert.measure()
+
+
+def test_convert_refuses_a_record_too_short_for_the_codes(run):
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 70, start=2)
+    with pytest.raises(MeasureError, match="too short"):
+        convert.measure()
+
+
+@pytest.mark.parametrize("start", [0, 1, 2])
+def test_settle_times_the_steps_however_late_the_clock_starts(run, start):
+    tau = 20e-12
+    clocked_record(run, "settle.dat", codes.SEQUENCES["settle"], ideal_levels(), 30, start=start, tau=tau)
+    figures = settle.measure()
+    assert figures["settle_ps"] == pytest.approx(tau * math.log(126) * 1e12, rel=0.01)
+    assert figures["settle_rise_ps"] == pytest.approx(figures["settle_fall_ps"], rel=0.01)
+    assert abs(figures["step_error_rise_lsb"]) < 0.01 and abs(figures["step_precursor_lsb"]) < 0.01
+    assert figures["clock_start_periods"] == start and figures["latency_periods"] == 1
+    assert figures["insertion_ps"] == pytest.approx(430.0, abs=0.5)
+
+
+def test_settle_reads_a_slow_step_short(run):
+    tau = 70e-12
+    clocked_record(run, "settle.dat", codes.SEQUENCES["settle"], ideal_levels(), 30, start=2, tau=tau)
+    figures = settle.measure()
+    # 200 ps after the edge, where the period ends
+    expected = -63 * math.exp(-0.8 * PERIOD / tau)
+    assert figures["step_error_rise_lsb"] == pytest.approx(expected, rel=0.01)
+    assert figures["step_error_fall_lsb"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("start", [0, 2])
+def test_sfdr_takes_the_same_periods_however_late_the_clock_starts(run, start):
+    clocked_record(run, "sfdr.dat", codes.SEQUENCES["tone53"], ideal_levels(), 142, start=0)
+    early = sfdr.measure()
+    clocked_record(run, "sfdr.dat", codes.SEQUENCES["tone53"], ideal_levels(), 142, start=start)
+    late = sfdr.measure()
+    assert late["sfdr_dbc"] == pytest.approx(early["sfdr_dbc"], abs=1e-6)
+    assert late["clock_start_periods"] == start
+
+
+def test_sfdr_refuses_exchanged_outputs(run):
+    clocked_record(run, "sfdr.dat", codes.SEQUENCES["tone53"], -ideal_levels(), 142, start=1)
+    with pytest.raises(MeasureError, match="exchanged"):
+        sfdr.measure()
 
 
 def ripple(time, period):
