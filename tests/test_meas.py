@@ -258,6 +258,15 @@ def test_convert_finds_a_longer_latency(run):
     assert figures["insertion_ps"] == pytest.approx(300.0, abs=0.5)
 
 
+def test_convert_counts_a_wrong_parity_as_wrong_codes(run):
+    # the decoder_slip fault inverts the binary cell of one unit for every word
+    levels = ideal_levels()[np.arange(64) ^ 1]
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=2)
+    figures = convert.measure()
+    assert figures["off_line_codes"] > 32 and figures["wrong_codes"] == 64
+    assert figures["fit_rms_lsb"] == pytest.approx(1.0, abs=0.01)
+
+
 def test_convert_counts_every_code_with_outputs_exchanged(run):
     clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], -ideal_levels(), 82, start=2)
     figures = convert.measure()
