@@ -1,70 +1,69 @@
 Cost and timing of the inl run
 ==============================
 
-The inl bench ramps all 64 codes, calibrates every MSB cell through d_cosim and ramps again. At a 500 MHz ramp
-clock and a 100 MHz CALCLK one run took about 19,600 timepoints, most of the CI time.
+The inl bench measures the static transfer of the converter before and after power-up calibration, with the
+calibration logic running in the transient through d_cosim. It holds the blocks that set the static transfer
+and take part in calibration: odec_bias, the extracted odec_core, odec_term with the bench load, the ten switch
+drivers (odec_swdrv), odec_caldrv, odec_comparator and the logic's bridges and output gates. Each switch
+driver takes its code from a pair of bench sources at the slave latch's levels (VDD and VDD - 0.55 V, through
+700 ohm, about the slave's own load resistance), one code every 2 ns with 100 ps edges, and the output is read
+1.8 ns into each code. The codes run in binary order from the stimulus generator (meas/codes.py,
+meas/stimulus.py), so every reading is anchored to the time at which its code was applied.
 
-Where the timepoints go
------------------------
+The decoder, clock tree and retiming latches are left out. They decide when a code reaches the switches, not
+the levels it settles to, and convert, sfdr and glitch cover them at speed on the whole converter. The driver
+input pair is fully switched by the slave's swing at every corner, so the switch-gate levels are the driver's
+own.
 
-In the record of a typical run, 95 timepoints fall in each 2 ns ramp period, packed into the first 600 ps after
-each clock edge, and 7 per ns during calibration. ngspice restarts with a small step at every corner of a source,
-so the cost follows the number of edges, not the length of the run. Raising trtol to 15 left the first ramp at
-6,991 timepoints. The first ramp alone (scratch copies of one typical run, schematic) took:
+Earlier bench
+-------------
+
+Until this change the bench ran the whole converter: a ramp of all 64 codes on a 2 GHz clock of its own, the
+calibration at 250 MHz with that clock stopped, and a second ramp. In the CI run of commit 7eea273 its fifteen
+runs took 13,400 to 16,500 timepoints each and 19,233 s of the run's wall time with all eight cores busy,
+72% of all bench time. A scratch profile of 20 ns at slow put 83% of a run in loading the devices, so the cost
+followed the number of devices times the number of timepoints, and each code of a ramp cost about 70
+timepoints, most of them after the edges of the clock tree and retiming latches.
+
+Where the timepoints go now
+---------------------------
+
+From the records of ``signoff sim signoff/odec.toml inl --corner typical`` (schematic of the other blocks,
+extracted core):
 
 .. list-table::
    :header-rows: 1
 
-   * - Ramp clock
+   * - Variant
      - Timepoints
-     - Largest INL difference against 500 MHz
-   * - 500 MHz
-     - 6,991
-     -
-   * - 1 GHz
-     - 6,076
-     - 0.003 LSB
-   * - 2 GHz
-     - 4,658
-     - 0.014 LSB
-   * - 4 GHz
-     - 3,060
-     - 0.065 LSB
+     - Note
+   * - transient step 200 ps, pulse CALCLK, 80 cycles
+     - 9,110 to 9,266 (five samples)
+     - 5 a ns even while nothing moves, because ngspice limits the step to the print step
+   * - transient step 1 ns, pulse CALCLK, 76 cycles
+     - 7,093 to 7,172 (no mismatch, seven values of sense_offset)
+     - 65 a calibration cycle and 15 a ramp code
+   * - the same with the logic bridges' edges at 200 ps instead of 50 ps
+     - 7,148
+     - the bridges are not what costs
+   * - transient step 1 ns, raised-cosine CALCLK through two inverters
+     - 5,862
+     - the bench as it is now
 
-The bench now ramps at 2 GHz and calibrates at 250 MHz for 80 cycles, with CALCLK running through two reset
-edges.
+A calibration cycle cost 30 timepoints after each CALCLK rising edge and 25 after each falling edge. A pulse
+source puts a breakpoint at every corner, and ngspice restarts its step at a tenth of the shorter neighbouring
+interval after each breakpoint, then grows it by at most a factor of two a step. The CMOS inverters that now
+square up a raised cosine give edges of the same speed at the comparator without breakpoints, which took 18%
+off the run. The calibration clock runs 76 cycles, three more than odec_cal needs for reset, start and seven
+cells of ten cycles.
 
 Failures
 --------
 
+* The first version of the bench put the offset source between the core's SENSE and the comparator. The
+  comparator holds the 200 ohm sense resistor itself, so the source only moved the core's drain, and runs at
+  -10 mV and +10 mV gave the same trims as one without. The bench now raises SENSE with a current from VDD of
+  sense_offset / 200 ohm.
 * With the second ramp 15 ns after calibration ended, it read 0.5 LSB low at its start and 0.27 LSB high at
-  its end at slow, against the first ramp with the same trim codes, and inl after calibration was 0.22 LSB
-  against 0.08 before. The last cell's CM line recharges from VBC when it leaves calibration and VBC takes tens
-  of nanoseconds to return. The bench waits 150 ns after the last CALCLK cycle, and the same run then read inl
-  0.070 LSB after calibration (signoff sim, slow, no mismatch, extracted core, 12,991 timepoints).
-* In the CI run of commit 4ce32a9, with all eight cores busy, six of the fifteen runs (slow sample 5 and the
-  five at fast) had not finished after the bench's 30 minutes, so inl and dnl were not judged. The finished runs
-  took 13,400 to 15,500 timepoints and up to 1,787 s. The bench's time-out is now 60 minutes; CI has not run
-  with it yet.
-
-The calibration start, the trim read-out and the end of the run are written into benches/stim_inl.inc by
-meas/stimulus.py from INL_BURST and INL_GAP in meas/codes.py, so the deck follows a change of either.
-
-Cost of a timepoint
--------------------
-
-A scratch copy of the inl run at slow, stopped after 20 ns of the first ramp, took 356 s of transient for
-2,297 accepted and 500 rejected timepoints, 3.8 Newton iterations each. Of that, 295 s went to loading the
-devices, 38 s to factoring the matrix and 12 s to solving it. The same copy with the core's schematic in
-place of its extraction took 253 s for the same timepoints. Magic writes every finger of the drawn core as a
-transistor of its own, 886 of the 1,855 in the converter, where the schematic has 277 device lines. The
-benches now simulate Magic's netlist with the fingers of one size on the same four nets merged into one
-device with m, and the 78 dummies whose four terminals are VSS dropped, which leaves 189 devices
-(layout/merge_fingers.py). Merged as ng fingers instead, one switch of 16 fingers gave the same current but
-13.7 fF at its drain against 19.1 fF for the separate fingers, so m is used. The kit's model scales the
-mismatch of a device by the square root of m times its area, so a merged group varies as the sum of its
-fingers. The settle bench at typical gave the same output on both netlists, within 1.2 nV at each of its
-1,268 timepoints, in 2 min 50 s a run against 3 min 29 s with Magic's netlist.
-
-A sine clock of the same swing in place of the 25 ps edges took 1,822 accepted and 656 rejected timepoints
-for the same 20 ns and no less time, so the edges are kept.
+  its end at slow. The last cell's CM line recharges from VBC when it leaves calibration and VBC takes tens of
+  nanoseconds to return, so the second ramp starts 176 ns after the last CALCLK cycle.
