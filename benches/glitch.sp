@@ -17,5 +17,7 @@ tran 5p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata glitch.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep) v(xdut.ckm2) v(xdut.ckm3) v(xdut.ckm4) v(xdut.ckm5) v(xdut.ckm6) v(xdut.ckm7) v(xdut.ckl2) v(xdut.ckl1) v(xdut.ckl0) v(xdut.qp1) v(xdut.qn1) v(xdut.qp2) v(xdut.qn2) v(xdut.qp3) v(xdut.qn3) v(xdut.qp4) v(xdut.qn4) v(xdut.qp5) v(xdut.qn5) v(xdut.qp6) v(xdut.qn6) v(xdut.qp7) v(xdut.qn7) v(xdut.qpl2) v(xdut.qnl2) v(xdut.qpl1) v(xdut.qnl1) v(xdut.qpl0) v(xdut.qnl0)
+let timepoints = length(time)
+print timepoints
 .endc
 .end

@@ -9,7 +9,9 @@ ODEC inl: static ramp, power-up calibration in the transient, static ramp again
 * sign-off run, for runs that put a decision next to the trip point (--at sense_offset=...)
 .param sense_offset=0
 * xspice bridges would cut trtol to 1 and double the timepoints of the analog part
-.option xtrtol=7
+* reltol 1e-4, because at 1e-3 a comparator decision now and then stopped the run with a timestep too
+* small (doc/notes/calibration-numeric-stop.rst)
+.option xtrtol=7 reltol=1e-4
 
 .include $ROOT/circuits/odec_bias.spice
 .include $ROOT/circuits/odec_core.spice

@@ -34,5 +34,7 @@ tran 5p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep) i(vvdd) i(vbias) i(vdec) i(vclk) i(vret) i(vcore) i(vterm) i(vdrv) i(vcmp)
+let timepoints = length(time)
+print timepoints
 .endc
 .end

@@ -20,6 +20,8 @@ tran 5p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep)
+let timepoints = length(time)
+print timepoints
 ac lin 1 1e9 1e9
 let outp_cap_ff = imag(1/v(outp))/(2*pi*1e9)*1e15 - 300
 print outp_cap_ff

@@ -17,5 +17,7 @@ tran 5p $&stop 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.dat v(outp) v(outn) v(vdd) v(xdut.ckm1) v(replica) i(virep)
+let timepoints = length(time)
+print timepoints
 .endc
 .end
