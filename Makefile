@@ -55,12 +55,26 @@ check: $(COSIM) $(STIMULI) $(SPLIT) $(EXTRACTED)
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# convert with the data launch moved 30 ps either way from the benches' 158 ps
+# convert at every corner with the data launch stepped outwards from a passing launch, each side up to its first
+# failing launch, two runs at a time; launches in ps
+LAUNCH_START ?= 128
+LAUNCH_STEP ?= 10
+LAUNCH_EARLIEST ?= 0
+LAUNCH_LATEST ?= 250
+LAUNCH_CORNERS ?= typical slow fast
+LAUNCH_JOBS ?= 2
 launch: $(COSIM) $(STIMULI) $(EXTRACTED)
-	mkdir -p build/launch
-	for tlaunch in 1.28e-10 1.88e-10; do \
-	signoff sim signoff/odec.toml convert --corner typical,slow,fast --at fclk=4e9 --at tlaunch=$$tlaunch -j 3 \
-	--out build/launch/$$tlaunch | tee build/launch/$$tlaunch.log; done
+	rm -rf build/launch && mkdir -p build/launch
+	for corner in $(LAUNCH_CORNERS); do echo $$corner -$(LAUNCH_STEP) $(LAUNCH_START); \
+	echo $$corner $(LAUNCH_STEP) $$(( $(LAUNCH_START) + $(LAUNCH_STEP) )); done | \
+	xargs -P $(LAUNCH_JOBS) -n 3 sh -c 'corner=$$0 step=$$1 tlaunch=$$2; \
+	while [ $$tlaunch -ge $(LAUNCH_EARLIEST) ] && [ $$tlaunch -le $(LAUNCH_LATEST) ]; do \
+	signoff sim signoff/odec.toml convert --corner $$corner --at fclk=4e9 --at tlaunch=$${tlaunch}e-12 -j 1 \
+	--out build/launch/$$corner-$$tlaunch > build/launch/$$corner-$$tlaunch.log 2>&1; \
+	head -1 build/launch/$$corner-$$tlaunch.log; \
+	head -1 build/launch/$$corner-$$tlaunch.log | grep -Eq "(: |, )wrong_codes=0(,|$$)" || break; \
+	tlaunch=$$((tlaunch + step)); done'
+	$(PYTHON) meas/launch_table.py build/launch
 
 # each block's shortest bench at the crossed corners of cross/odec_cross.toml, four runs at a time
 CROSS_CORNERS := slow_hot fast_cold fast_low_supply slow_high_supply slow_fast_passives fast_slow_passives
