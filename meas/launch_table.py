@@ -30,6 +30,9 @@ def passes(figures):
 def window(launches):
     """Earliest and latest passing launch and the failing launch beyond each, or the reason the sweep brackets none."""
     steps = sorted(launches)
+    blank = [launch for launch in steps if "wrong_codes" not in launches[launch]]
+    if blank:
+        return f"the run at {blank[0]} ps measured nothing"
     good = [launch for launch in steps if passes(launches[launch])]
     if not good:
         return "no launch passes"
