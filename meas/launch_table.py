@@ -6,6 +6,7 @@ from pathlib import Path
 
 NUMBER = r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)"
 FIGURE = re.compile(r"(\w+)=" + NUMBER + r"(?:,|$)")
+POST_ERROR = re.compile(r"the post of bench \w+ exited with \d+: error: ([^;]*)")
 CORNERS = ["typical", "slow", "fast"]
 
 
@@ -18,8 +19,12 @@ def runs_of(folder):
             continue
         lines = log.read_text().splitlines()
         first = lines[0] if lines else ""
-        runs.setdefault(corner, {})[int(launch)] = {name: float(value)
-                                                    for name, value in FIGURE.findall(first.partition(": ")[2])}
+        figures = {name: float(value) for name, value in FIGURE.findall(first.partition(": ")[2])}
+        # the simulation ran but its output cannot be read as the codes launched, which fails the launch
+        error = POST_ERROR.search(first)
+        if error and not figures:
+            figures["error"] = error.group(1).strip()
+        runs.setdefault(corner, {})[int(launch)] = figures
     return runs
 
 
@@ -30,7 +35,7 @@ def passes(figures):
 def window(launches):
     """Earliest and latest passing launch and the failing launch beyond each, or the reason the sweep brackets none."""
     steps = sorted(launches)
-    blank = [launch for launch in steps if "wrong_codes" not in launches[launch]]
+    blank = [launch for launch in steps if not {"wrong_codes", "error"} & set(launches[launch])]
     if blank:
         return f"the run at {blank[0]} ps measured nothing"
     good = [launch for launch in steps if passes(launches[launch])]
@@ -60,6 +65,9 @@ def main(folder):
     print("| Launch (ps) | Corner | Wrong codes | Worst error (LSB) | Full scale (mA) |\n|---|---|---|---|---|")
     for corner in corners:
         for launch, figures in sorted(runs[corner].items()):
+            if "error" in figures:
+                print(f"| {launch} | {corner} | not read: {figures['error']} | | |")
+                continue
             print(f"| {launch} | {corner} | {cell(figures, 'wrong_codes', '{:.0f}')} | "
                   f"{cell(figures, 'max_error_lsb', '{:.2f}')} | {cell(figures, 'fullscale_ma', '{:.2f}')} |")
 

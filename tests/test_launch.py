@@ -38,3 +38,14 @@ def test_launch_table_fails_on_a_run_that_measured_nothing(tmp_path, capsys):
 def test_launch_table_fails_with_no_runs(tmp_path):
     with pytest.raises(SystemExit):
         launch_table.main(tmp_path)
+
+
+def test_launch_table_takes_an_unreadable_output_as_a_failing_launch(tmp_path, capsys):
+    write_runs(tmp_path, "typical", {68: 0, 78: 0, 88: 1})
+    (tmp_path / "typical-58.log").write_text(
+        "convert typical fclk=4000000000.0 tlaunch=5.8e-11: the post of bench convert exited with 1: error: the output "
+        "fits no pairing with the stimulus: at best 2.04 LSB rms, 6.2 LSB worst; see build/launch/post.log\n")
+    assert launch_table.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "| 58 | typical | not read: the output fits no pairing with the stimulus: at best 2.04 LSB rms, 6.2 LSB worst | | |" in out
+    assert "| typical | 58 | 68 | 78 | 88 |" in out
