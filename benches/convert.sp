@@ -1,7 +1,7 @@
 ODEC convert: 64 Gray codes in a fixed shuffled order, one period each
 .param fclk=4e9
 .param per={1/fclk}
-.param tlaunch=158p
+.param tlaunch=133p
 .csparam stop={82*per}
 
 .include $ROOT/circuits/odec_top.spice

@@ -1,7 +1,7 @@
 odec decoder and clock tree with their flip-flops: swing and edges at the clock pins, spread, latency, window
 .param fclk=4e9
 .param per={1/fclk}
-.param tlaunch=158p
+.param tlaunch=133p
 .csparam stop={91*per}
 
 .include $ROOT/circuits/odec_decoder.spice

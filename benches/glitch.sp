@@ -1,7 +1,7 @@
 ODEC glitch: the seven MSB-boundary steps and back, each code held four periods
 .param fclk=4e9
 .param per={1/fclk}
-.param tlaunch=158p
+.param tlaunch=133p
 .csparam stop={94*per}
 
 .include $ROOT/circuits/odec_top.spice

@@ -1,7 +1,7 @@
 ODEC power: supply power with the 53-cycle tone
 .param fclk=4e9
 .param per={1/fclk}
-.param tlaunch=158p
+.param tlaunch=133p
 .csparam stop={142*per}
 
 .include $ROOT/circuits/odec_top.spice

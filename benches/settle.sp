@@ -1,7 +1,7 @@
 ODEC settle: full-scale steps up and down, each held eight periods
 .param fclk=4e9
 .param per={1/fclk}
-.param tlaunch=158p
+.param tlaunch=133p
 .csparam stop={30*per}
 
 .include $ROOT/circuits/odec_top.spice
