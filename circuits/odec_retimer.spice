@@ -78,8 +78,8 @@ xbin2 QP SN BT VSS sg13_lv_nmos w={size*1.2u} l=0.13u ng={2*units}
 
 * driver loads, 0.32 to 0.34 V swing at slow (0.36 V with the wider input pair)
 * every 10 mV of swing is charge moved at the switch source at each change, and 0.46 V left a
-* full-scale step 0.43 LSB off at the end of its period against 0.28 LSB. the off switch carries
-* 0.16% of the cell current at typical and 0.24% at the fast corner
+* full-scale step 0.43 LSB off at the end of its period against 0.28 LSB. the off switches carry
+* 0.23%, 0.44% and 0.37% of full scale at typical, slow and fast in dc (core bench, extracted core)
 xbload1 VDD QP VSS rppd w={size*0.5u} l=3.8u
 xbload2 VDD QN VSS rppd w={size*0.5u} l=3.8u
 
