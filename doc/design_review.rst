@@ -263,3 +263,78 @@ and the calibration pull-down of the 1 pF CM lines were found right.
      - minor
      - Comments and notes corrected.
      - none needed.
+
+Corners landing
+---------------
+
+The circuit of commit 35ec7bf, with the core drawn and extracted, was read again where it had changed and run
+at corners inside the specified range that the locked three do not reach, at the data launches either side
+of the benches' own, and in the inl bench with an offset at the comparator input. The drawn core, the
+centroid pattern, the finger merger, the search of the calibration logic and the sfdr, inl and power
+measurements were found right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Slow transistors at 85 C and 1.08 V. The off switches carry 1.8% of full scale in DC against 0.5% at
+       -20 C, full scale in operation is 9.11 mA, and a full-scale step is 0.87 LSB short 200 ps after the
+       edge (settle 213.9 ps). The core bench drove the off gates at VDD - 0.5 V and read 10.04 mA.
+     - serious
+     - Open. A driver tail line (VBD) whose current follows a poly replica and rises with temperature
+       brought slow_hot to 9.794 mA and 184.0 ps, but left full scale 2.06% low and narrowed the margin at
+       the locked slow corner, so it is not in the circuit (doc/notes/switch-drive.rst). The core bench now
+       drives the switch gates from real drivers and prints the off side: 0.23, 0.44 and 0.37% at typical,
+       slow and fast.
+     - convert and settle at slow_hot, rows of signoff/odec_crossed.toml in CI, listed in signoff/pending;
+       core bench (``offside_pct``).
+   * - G2
+     - Slow transistors with bcs passives, 1.08 V, -20 C. The driver swing falls to 0.277 V, the off
+       switches carry 2.2% in DC, and a full-scale step is 0.58 / 0.52 LSB short 200 ps after the edge
+       (settle 203.4 ps).
+     - serious
+     - Open, with G1. With the VBD line the flip-flop clock at this corner runs at half rate for its first
+       2.95 ns, which the measurements refuse.
+     - convert and settle at slow_fast_passives, rows of signoff/odec_crossed.toml in CI, listed in
+       signoff/pending.
+   * - G3
+     - Convert's alignment at 85 C. The script counted latency from the first flip-flop clock edge and
+       printed 64 wrong codes and a negative full scale.
+     - moderate
+     - Every post step pairs each flip-flop clock edge with the pin period that made it, prints the clock's
+       insertion delay and latency, and fails a record that fits no pairing. The flip-flop clock drops its
+       first two pin edges at slow_hot while it starts, and the insertion delay is 427 ps there against
+       423 ps at slow (doc/notes/measurement-alignment.rst).
+     - tests of meas/ with the flip-flop clock starting one and two periods late; convert at slow_hot reads
+       9.117 mA, no code more than 0.315 LSB off its line (signoff sim, commit 1a0609d).
+   * - G4
+     - Start-up of odec_bias was simulated without the loads on its lines.
+     - moderate
+     - The startup bench ramps the supply on the whole converter, every node from 0 V
+       (doc/notes/bias-startup-loads.rst).
+     - startup bench at every corner.
+   * - G5
+     - Data window at slow: the benches' 158 ps launch sat within 20 ps of the late edge.
+     - moderate
+     - ``make launch`` steps the launch by 10 ps at every corner until it fails on each side. The windows
+       are in the README, and every bench launches at 133 ps, the centre of the window the three corners
+       share.
+     - make launch, once, results in the README.
+   * - G6
+     - The calibration transient stopped with a timestep too small at a comparator decision, and the
+       latch's kickback moved SENSE - SENSEREF by 3.7 mV during a decision.
+     - serious for CI
+     - The stop reproduced on the failing CI sample and, with looser tolerances, on the present inl bench.
+       Newton fails at every step size from the last accepted point, which closes a long step over a fast
+       regeneration, and any change of the timestep sequence passes it. The inl bench runs at reltol
+       1e-4; its fifteen runs finished at every corner (doc/notes/calibration-numeric-stop.rst). An
+       isolation stage between the preamplifier and the latch holds the kick at SENSE - SENSEREF under
+       0.3 mV (doc/notes/comparator-kickback.rst).
+     - inl at every corner with mismatch; the inl bench with ``sense_offset`` at values around a trip point;
+       comparator bench (``kick_mv``).

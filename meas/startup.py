@@ -7,7 +7,9 @@ from dac import MeasureError, load_wrdata, settling_time
 
 BAND = 0.01
 FLAT = 0.001
-LINES = ("vbn", "vbc")
+ROW_LINES = ("vbn", "vbc")
+# VBT is printed beside the row, because the retimer, clock and comparator tails hang on it
+LINES = ROW_LINES + ("vbt",)
 
 
 def operating_point(path):
@@ -17,9 +19,9 @@ def operating_point(path):
     try:
         values = [float(word) for word in words]
     except ValueError:
-        raise MeasureError(f"{path}: not a pair of numbers") from None
-    if len(values) != 2 or min(values) <= 0:
-        raise MeasureError(f"{path}: expected VBN and VBC of the operating point")
+        raise MeasureError(f"{path}: not a list of numbers") from None
+    if len(values) != len(LINES) or min(values) <= 0:
+        raise MeasureError(f"{path}: expected VBN, VBC and VBT of the operating point")
     return dict(zip(LINES, values))
 
 
@@ -37,13 +39,13 @@ def startup(time, value, reference):
 def measure():
     folder = run_folder()
     reference = operating_point(folder / "startup_op.dat")
-    data = load_wrdata(folder / "startup.dat", [f"v({line})" for line in LINES])
+    data = load_wrdata(folder / "startup.dat", [f"v(xdut.{line})" for line in LINES])
     figures = {}
     for line in LINES:
-        settle, final = startup(data["time"], data[f"v({line})"], reference[line])
+        settle, final = startup(data["time"], data[f"v(xdut.{line})"], reference[line])
         figures[f"{line}_startup_ns"] = settle * 1e9
         figures[f"{line}_final_v"] = final
-    figures["startup_ns"] = max(figures[f"{line}_startup_ns"] for line in LINES)
+    figures["startup_ns"] = max(figures[f"{line}_startup_ns"] for line in ROW_LINES)
     return figures
 
 

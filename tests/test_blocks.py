@@ -141,10 +141,11 @@ def write_startup(folder, tau_vbn=20e-9, tau_vbc=40e-9, final=(0.5, 0.77), refer
     time = np.linspace(0, 3e-6, 30001)
     vbn = final[0] * (1 - np.exp(-time / tau_vbn))
     vbc = final[1] * (1 - np.exp(-time / tau_vbc))
-    lines = ["time v(vdd) v(vbn) v(vbc) v(vbt) v(iref)"]
-    lines += [f"{t:.6e} 1.2 {a:.9f} {b:.9f} 0.5 0.5" for t, a, b in zip(time, vbn, vbc)]
+    vbt = 0.5 * (1 - np.exp(-time / 60e-9))
+    lines = ["time v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbt) v(iref) i(vbias)"]
+    lines += [f"{t:.6e} 1.2 {a:.9f} {b:.9f} {c:.9f} 0.5 6e-4" for t, a, b, c in zip(time, vbn, vbc, vbt)]
     (folder / "startup.dat").write_text("\n".join(lines) + "\n")
-    (folder / "startup_op.dat").write_text(f"{reference[0]} {reference[1]}\n")
+    (folder / "startup_op.dat").write_text(f"{reference[0]} {reference[1]} 0.5\n")
 
 
 @pytest.mark.parametrize("taus", [(20e-9, 40e-9), (40e-9, 20e-9)])
@@ -155,6 +156,8 @@ def test_startup_of_exponentials(folder, taus):
     assert figures["vbc_startup_ns"] == pytest.approx(taus[1] * math.log(100) * 1e9, rel=0.01)
     assert figures["startup_ns"] == pytest.approx(40e-9 * math.log(100) * 1e9, rel=0.01)
     assert figures["vbc_final_v"] == pytest.approx(0.77, rel=1e-4)
+    # VBT is reported but stays out of the row
+    assert figures["vbt_startup_ns"] == pytest.approx(60e-9 * math.log(100) * 1e9, rel=0.01)
 
 
 def test_startup_away_from_operating_point_fails(folder):
@@ -172,5 +175,13 @@ def test_startup_still_moving_fails(folder):
 def test_startup_missing_operating_point_fails(folder):
     write_startup(folder)
     (folder / "startup_op.dat").write_text("0.5\n")
+    with pytest.raises(MeasureError):
+        startup.measure()
+
+
+def test_startup_record_without_converter_lines_fails(folder):
+    write_startup(folder)
+    text = (folder / "startup.dat").read_text().replace("v(xdut.vbt)", "v(vbt)", 1)
+    (folder / "startup.dat").write_text(text)
     with pytest.raises(MeasureError):
         startup.measure()
