@@ -171,8 +171,11 @@ each case. Each finding below carries its fix or its state.
        of its fifteen runs timed out there and the bench's time-out is now 60 minutes. The benches now
        simulate the extracted core with its parallel fingers merged (886 transistors to 189, the same
        transient within 1.2 nV at typical; doc/notes/inl-run-cost.rst). The CI run of commit 7eea273 took
-       3,824 s, inl 72% of the bench time; still over 45 minutes.
-     - the CI wall time and each bench's CPU time in the README.
+       3,824 s, inl 72% of the bench time. The inl bench now holds only the blocks that set the static
+       transfer and take part in calibration, with the switch drivers fed at slave levels, one code every
+       2 ns and a raised-cosine CALCLK, which took a run from 13,400 to 16,500 timepoints on about 1,160 devices
+       to 5,900 on about 510 at reltol 1e-3, and 12,500 to 13,800 at the reltol 1e-4 that G6 needed.
+     - the CI wall time and CPU time in the README.
    * - F6
      - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at
        1 GHz, so the gate followed the summing node.
@@ -338,3 +341,53 @@ measurements were found right.
        0.3 mV (doc/notes/comparator-kickback.rst).
      - inl at every corner with mismatch; the inl bench with ``sense_offset`` at values around a trip point;
        comparator bench (``kick_mv``).
+
+Comparator isolation stage
+--------------------------
+
+The isolation stage between the comparator's preamplifier and latch (G6) was read by a reviewer who had no
+part in it, with the comparator bench at every corner and scratch decks of the comparator and odec_bias,
+schematic, nominal devices unless a row says otherwise. The offset, noise, decision time and kick of the
+design note were reproduced, the offset that the stage adds was found small (0.59 mV at slow and 0.99 mV
+at fast at one sigma, 20 seeds, against 1.51 and 1.79 mV of the preamplifier), CMPOUT keeps its polarity,
+the stage's outputs recover within 3.4 mV by the falling edge, and the stage adds exactly its tail current
+(0.27 mW at fast). Not checked: the inl bench with the new stage, the cases below with mismatch, and the
+crossed corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A large input leaks into the next decision, as in odec_cal's searches, where SWAP toggles and the
+       trial steps shrink. At slow, after 17.4 mV with SW high, a 1.59 mV decision with SW low comes out
+       wrong (the latch inputs read +7.3 mV against -16.9 mV settled); the comparator before the change
+       got it right up to 19.5 mV. At typical, after -49.9 mV, a 1.48 mV decision is wrong with the stage
+       and right without it. The swap switches (2 um PMOS) and the stage's outputs with their MIM
+       capacitors form two slow poles; the bandwidth to the latch inputs is 0.20 GHz at slow. The
+       comparator bench steps its input by 3 mV only, so it cannot see this.
+     - moderate
+     - Open. Swap switches of 8 um gave no wrong decision after inputs up to 54.5 mV at slow and 49.9 mV
+       at typical, with decision times of 0.638, 0.384 and 0.273 ns and kick of 0.067, 0.157 and 0.313 mV
+       at slow, typical and fast (reviewer's scratch decks), but their offset with mismatch and the inl
+       bench on them were not run. The comparator bench should add a decision after a large, opposite,
+       swapped input.
+     - not covered yet; inl at every corner shows the trims that calibration reaches.
+   * - K2
+     - The design note says the stage's pair stays in saturation. During the ±1.5 mV decisions at fast its
+       Vds falls to 0.296 V, 61 mV into triode, and the preamplifier pair keeps 88 mV above its Vdsat, not
+       0.26 V (that is its Vds).
+     - minor
+     - The note is corrected. The kick at fast stays 0.273 mV.
+     - comparator bench at fast (``kick_mv``).
+   * - K3
+     - The stage's tail sits 17 mV from triode at slow and carries 147 uA against 166 uA in the
+       preamplifier's identical tail.
+     - minor
+     - None tried; the gain at slow (10.35) meets every row.
+     - comparator bench at slow.

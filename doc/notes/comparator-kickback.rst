@@ -28,14 +28,15 @@ overdrive of that run. The move peaks 120 to 170 ps after the edge, while the la
 Fix
 ---
 
-An isolation stage is placed between the preamplifier and the latch: a second differential pair (4/0.8 um,
-one unit of tail current from VBT, 4.7 kohm loads) whose outputs, latchm and latchp, drive the latch. The
-latch's charge now lands on those nodes, where a 5.8 um square MIM capacitor on each side holds the drop to
-114 to 222 mV, so the stage's pair keeps at least 0.31 V across it and stays in saturation. Its narrow, long
-pair couples little of that drop back onto prem and prep. The preamplifier loads go from 4.7 to 3 kohm, which
-keeps its pair 0.26 V or more out of triode at fast, and the latch's input pair from 48 to 16 um, because its
-offset is now divided by the gain of both stages. The comparator bench takes gain and noise at latchm and
-latchp, over both stages.
+An isolation stage is placed between the preamplifier and the latch: a second differential pair (4/0.8 um, one
+unit of tail current from VBT, 4.7 kohm loads) whose outputs, latchm and latchp, drive the latch. The latch's
+charge now lands on those nodes, where a 5.8 um square MIM capacitor on each side holds the drop to 114 to 222
+mV. The stage's pair keeps 0.504 V across it at rest at fast against a Vdsat of 0.351 V, but during the
+decisions of the comparator bench its Vds falls to 0.296 V, 61 mV into triode. Its narrow, long pair couples
+little of that drop back onto prem and prep. The preamplifier loads go from 4.7 to 3 kohm, which keeps its
+pair at a Vds of 0.254 V or more at fast, 88 mV above its Vdsat, and the latch's input pair from 48 to 16 um,
+because its offset is now divided by the gain of both stages. The comparator bench takes gain and noise at
+latchm and latchp, over both stages.
 
 .. list-table:: Kick at the preamplifier and the sense lines, decision run, nominal devices, schematic
    :header-rows: 1
@@ -234,3 +235,12 @@ The inl bench at typical, no mismatch, new comparator, ``signoff sim signoff/ode
 
 Every run read inl_before_lsb 0.088. The comparator of commit d5e80bd on the same bench at sense_offset 0
 stopped with a timestep too small at 392.79 ns.
+
+Open
+----
+
+A review found that a large input leaks into the next decision at slow and typical, which the stage made
+worse: after 17.4 mV with SW high, a 1.59 mV decision with SW low comes out wrong at slow, where the
+comparator before the change decided right up to 19.5 mV. Swap switches of 8 um removed it in the
+reviewer's scratch decks. The case and its state are K1 in doc/design_review.rst.
+
