@@ -57,10 +57,11 @@ check: $(COSIM) $(STIMULI) $(SPLIT) $(EXTRACTED)
 
 # convert at every corner with the data launch stepped outwards from a passing launch, each side up to its first
 # failing launch, two runs at a time; launches in ps
+# the range runs a period past the start, since no window is wider than a period and at fast it reaches 248 ps
 LAUNCH_START ?= 128
 LAUNCH_STEP ?= 10
 LAUNCH_EARLIEST ?= 0
-LAUNCH_LATEST ?= 250
+LAUNCH_LATEST ?= 370
 LAUNCH_CORNERS ?= typical slow fast
 LAUNCH_JOBS ?= 2
 launch: $(COSIM) $(STIMULI) $(EXTRACTED)

@@ -30,8 +30,8 @@ the README's table of results and in ``signoff/pending``.
      - Wave-pipelined decoder with every output through the same depth, and a flip-flop clock taken
        through a replica of the input buffer and decoder.
      - decoder bench (``make decoder``) with every output's latency and the replica's at each corner;
-       convert at all three corners; ``make launch`` repeats convert with the data launch moved 30 ps
-       either way (not run yet, and pointless until the clock works at the slow corner).
+       convert at all three corners; ``make launch`` steps the data launch by 10 ps at every corner out
+       to the first failing launch on each side.
    * - R3
      - Glitch at slow, 7 to 8. One retimer design for gate loads of 94 to 12 fF made the binary cells
        switch 12 to 22 ps before the MSB cell, about 1.1 pV.s against 1 pV.s.
@@ -199,10 +199,12 @@ each case. Each finding below carries its fix or its state.
        every bench, which put the sampling edge 0.1 ps before the window centre at typical, about 6 ps
        after it at slow and 3 ps before it at fast. With the thermometer multiplexers of the decoder the
        edge fell 9.9, 21.7 and 7.8 ps before the centre at typical, slow and fast, so tlaunch is now
-       158 ps, where convert at slow reads no wrong code (0.32 LSB at worst; 0.30 LSB at 150 ps).
-     - decoder bench (``window_offset_ps``) at every corner; make launch at every corner: convert met at
-       typical and fast with the data launched 30 ps early or late, and missed at slow as at the benches'
-       own launch (README).
+       158 ps, where convert at slow reads no wrong code (0.32 LSB at worst; 0.30 LSB at 150 ps). That
+       launch was 20 ps short of the first failing one at slow, so tlaunch is now 133 ps, the centre of
+       the 98 to 168 ps that every corner passes.
+     - decoder bench (``window_offset_ps``) at every corner; make launch at every corner: convert passes
+       from 68 to 238 ps at typical, 98 to 168 ps at slow and 48 to 248 ps at fast, and reads no wrong code
+       at 133 ps at any corner (README, extracted core).
    * - F9
      - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
        because Verilator zeroes its registers.

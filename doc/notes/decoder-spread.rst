@@ -327,6 +327,18 @@ window, and convert at slow then reads no wrong code. Before the change, with th
 over 279 to 472 ps. The remaining spread at slow comes from L1 and L0 (the XOR pulses). The power bench at
 typical reads 75.7 mW in all, 12.2 mW of it in the decoder.
 
+Launch window
+-------------
+
+The spread at slow leaves the flip-flops a narrow range of launches. The benches launched the data at
+158 ps, and convert at slow reads one wrong code (1.40 LSB) with the data launched 20 ps later, so the launch
+had less than 30 ps of margin on the late side. ``make launch`` now steps the launch by 10 ps outwards at every
+corner until convert fails on each side. Convert passes from 68 to 238 ps at typical, 98 to 168 ps at slow and
+48 to 248 ps at fast (extracted core, ``make launch`` on commit 00e9e4a, the late side at fast continued on
+commit 95fbfef). Slow sets both ends of the window that the corners share, and every bench now launches at its
+centre, 133 ps, which leaves 35 ps to either end at slow. Convert at 133 ps reads no wrong code at any corner
+(0.18, 0.33 and 0.18 LSB at worst at typical, slow and fast, commit 95fbfef). The decoder is unchanged.
+
 Outcome
 -------
 

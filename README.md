@@ -66,8 +66,10 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 
 At slow a full-scale step is 0.12 and 0.16 LSB off 200 ps after the flip-flop clock edge, and the held-code
 clock ripple is 11.0 mV (settle bench, CI). The decoder spreads its outputs over 64.7, 134.2 and 39.4 ps at
-typical, slow and fast (`make decoder`, sim), over the architecture's 60 ps at slow. The data window at slow
-still holds it, with the data launched at 158 ps after the clock edge (doc/notes/decoder-spread.rst).
+typical, slow and fast (`make decoder`, sim), over the architecture's 60 ps at slow. The launch window at slow
+still spans 98 to 168 ps, and the benches launch the data at 133 ps, 35 ps inside either end (Data launch).
+The CI figures of the table were taken with the data launched at 158 ps. Of the benches, only convert has run
+at 133 ps so far.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
 first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 7eea273, with the scaled
@@ -86,20 +88,44 @@ retimer latches and clock leaves of doc/notes/retimer-power.rst and the thermome
 
 ### Data launch
 
-`make launch` runs convert at every corner with the data launched 30 ps before and after the benches' 158 ps.
+Each word is launched a fixed delay (tlaunch) after a rising clock edge at the pins and is taken by the
+flip-flops at the edge that the next pin edge makes. `make launch` runs convert at each corner with the launch
+stepped by 10 ps outwards from 128 ps, on each side up to the first launch at which convert reads a wrong code
+or cannot pair the output with the stimulus, and `meas/launch_table.py` prints the windows from those runs.
+LAUNCH_START, LAUNCH_STEP, LAUNCH_EARLIEST and LAUNCH_LATEST set the start, the step and the range.
 
-| Launch | Corner | Wrong codes | Worst error | Full scale |
+| Corner | First failing, early | Earliest passing | Latest passing | First failing, late |
 |---|---|---|---|---|
-| 128 ps (30 ps early) | typical | 0 | 0.18 LSB | 9.96 mA |
-| 128 ps | slow | 0 | 0.31 LSB | 9.83 mA |
-| 128 ps | fast | 0 | 0.17 LSB | 10.09 mA |
-| 188 ps (30 ps late) | typical | 0 | 0.19 LSB | 9.99 mA |
-| 188 ps | slow | 1 | 1.75 LSB | 9.85 mA |
-| 188 ps | fast | 0 | 0.17 LSB | 10.09 mA |
+| typical | 58 ps | 68 ps | 238 ps | 248 ps |
+| slow | 88 ps | 98 ps | 168 ps | 178 ps |
+| fast | 38 ps | 48 ps | 248 ps | 258 ps |
+| all three | | 98 ps | 168 ps | |
 
-These are `make launch` on commit a77b7f1 (extracted core). At slow the window holds the benches' launch
-and 30 ps earlier, but one code is read wrong with the data 30 ps late, so the launch margin at slow is
-under 30 ps on that side.
+The figures are from the extracted core with the other blocks from their schematics. They come from `make
+launch` on commit 00e9e4a, whose range then ended at 250 ps, so the late side at fast stopped at 248 ps still
+passing. It was continued with the target's own command (`signoff sim signoff/odec.toml convert --corner fast
+--at fclk=4e9 --at tlaunch=258e-12 -j 1` and so on) on commit 95fbfef, whose circuits are the same, and the
+range now runs to 370 ps. doc/launch_runs.md holds every run.
+
+The window that the three corners share runs from 98 to 168 ps, and slow sets both of its ends. Every bench
+launches at its centre, 133 ps, which leaves 35 ps to the earliest and the latest passing launch at slow, 65
+and 105 ps at typical and 85 and 115 ps at fast. Inside its window every launch read at most 0.19 LSB off the
+line at typical, 0.42 LSB at slow and 0.19 LSB at fast. The runs that bound the windows fail in different
+ways. At slow the data launched at 88 ps leaves every code within 0.46 LSB of the line but lowers full scale
+to 9.73 mA, under the 9.8 mA that convert allows, so all 64 codes count as wrong, and at 178 ps one code is
+1.40 LSB off. At typical 248 ps lowers full scale to 9.67 mA with 47 codes off the line (3.98 LSB at worst),
+and 58 ps, like 38 ps at fast, leaves an output that fits no pairing with the stimulus (2.04 and 6.46 LSB rms
+at best). At fast 258 ps leaves 52 codes off the line (5.71 LSB at worst, full scale 9.62 mA), and one more
+run at 268 ps fits no pairing (9.54 LSB rms at best).
+
+Convert at the benches' launch, `signoff sim signoff/odec.toml convert --corner CORNER --at fclk=4e9 -j 1` on
+commit 95fbfef (extracted core):
+
+| Corner | Wrong codes | Worst error | Full scale |
+|---|---|---|---|
+| typical | 0 | 0.18 LSB | 9.97 mA |
+| slow | 0 | 0.33 LSB | 9.83 mA |
+| fast | 0 | 0.18 LSB | 10.10 mA |
 
 ### Crossed corners
 
@@ -153,7 +179,7 @@ misses are listed in `signoff/pending` under `cross:`.
     make centroid # compares the centroids of the core's matched groups in that GDS
     make check    # tests of meas/ and layout/, then signoff run on every configuration in signoff/, then signoff/pending
     make decoder  # clock pins, decoder spread, latencies and sampling window at every corner
-    make launch   # convert at every corner with the data launch moved 30 ps either way
+    make launch   # convert at every corner with the data launch stepped out to both edges of its window
     make cross    # each block's shortest bench at the crossed corners
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice, Verilator, KLayout and the IHP
@@ -180,7 +206,7 @@ inl runs stopped with a timestep too small and the run ended `SIGNOFF FAIL`, so 
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply |
 | IREF | input | 100 uA sunk by the bias diode |
 | CLKP, CLKN | input | CML, 0.6 Vpp differential, common mode VDD - 0.3 V, 50 ohm source per side; the output follows the rising edge |
-| D5..D0 | input | Gray code, CMOS, launched at a fixed delay (tlaunch) after the rising clock edge |
+| D5..D0 | input | Gray code, CMOS, 30 ps edges from 100 ohm. Setup 82 ps and hold 98 ps against the rising clock edge at the pins that takes the word, between the starts of the two edges, at 4 GS/s and every corner (a launch 98 to 168 ps after the edge before, make launch). The benches launch at 133 ps |
 | OUTP, OUTN | output | current outputs into 50 ohm on chip and the load, both to VDD; OUTP sinks the current of every cell whose bit is 1 |
 | TRIM0..TRIM27 | input | four bits a MSB cell (TRIM[4k+3:4k] for cell k+1, bit 3 the sign), two's complement, static after calibration |
 | CALSEL0..CALSEL6 | input | one-hot, routes MSB cell k+1 to SENSE; all low in operation |
@@ -200,4 +226,4 @@ inl runs stopped with a timestep too small and the run ended `SIGNOFF FAIL`, so 
 | signoff/ | odec.toml, odec_core.toml, the copied limits, pending |
 | cross/ | odec_cross.toml, the crossed corners of make cross |
 | tests/ | tests of meas/ and layout/, cases/ written here, faults/ as patches |
-| doc/ | design review table, calibration benches, design notes, layout picture |
+| doc/ | design review table, calibration benches, design notes, the runs of make launch, layout picture |
