@@ -12,18 +12,23 @@ EDGE = "30p"
 INL_EDGE = "100p"
 
 
+def pwl(name, node, levels, time, edge):
+    """A PWL source that holds each level until the next differs, then moves to it in one edge."""
+    points = [f"0 {levels[0]}"]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            points.append(f"{{{time(n)}}} {levels[n - 1]}")
+            points.append(f"{{{time(n)}+{edge}}} {levels[n]}")
+    body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+    return f"{name} {node} 0 pwl(\n+ {body})"
+
+
 def data_sources(sequence, name="d"):
     """One PWL source a bit: the word of period n is launched at n per + tlaunch."""
     lines = []
     for bit in range(BITS - 1, -1, -1):
-        levels = [(gray(code) >> bit) & 1 for code in sequence]
-        points = [f"0 {{vdd*{levels[0]}}}"]
-        for n in range(1, len(levels)):
-            if levels[n] != levels[n - 1]:
-                points.append(f"{{{n}*per+tlaunch}} {{vdd*{levels[n - 1]}}}")
-                points.append(f"{{{n}*per+tlaunch+{EDGE}}} {{vdd*{levels[n]}}}")
-        body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
-        lines.append(f"v{name}{bit} {name}{bit}s 0 pwl(\n+ {body})")
+        levels = [f"{{vdd*{(gray(code) >> bit) & 1}}}" for code in sequence]
+        lines.append(pwl(f"v{name}{bit}", f"{name}{bit}s", levels, lambda n: f"{n}*per+tlaunch", EDGE))
     return lines
 
 
@@ -34,13 +39,7 @@ def driver_sources(sequence):
         bits = [thermometer(code)[cell] for code in sequence]
         for side, name in ((1, "p"), (0, "n")):
             levels = ["{vdd-slave}" if bit != side else "{vdd}" for bit in bits]
-            points = [f"0 {levels[0]}"]
-            for n in range(1, len(levels)):
-                if levels[n] != levels[n - 1]:
-                    points.append(f"{{{n}*step}} {levels[n - 1]}")
-                    points.append(f"{{{n}*step+{INL_EDGE}}} {levels[n]}")
-            body = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
-            lines.append(f"vs{name}{cell} s{name}{cell}s 0 pwl(\n+ {body})")
+            lines.append(pwl(f"vs{name}{cell}", f"s{name}{cell}s", levels, lambda n: f"{n}*step", INL_EDGE))
             lines.append(f"rs{name}{cell} s{name}{cell}s s{name}{cell} {{rslave}}")
     return lines
 
