@@ -1,4 +1,4 @@
-ODEC comparator: offset by binary search, preamplifier noise, decision time and kickback onto the sense lines
+ODEC comparator: offset by binary search, preamplifier noise and decision time
 .param calclk=250e6
 .param cell=1.27m
 .param vin=0
@@ -10,8 +10,6 @@ ODEC comparator: offset by binary search, preamplifier noise, decision time and 
 .csparam drive_stop={6/calclk}
 .csparam fourth={3.5/calclk}
 .csparam fifth={4.5/calclk}
-.csparam fourth_end={4/calclk}
-.csparam fifth_end={5/calclk}
 
 .include $ROOT/circuits/odec_bias.spice
 .include $ROOT/circuits/odec_comparator.spice
@@ -108,12 +106,12 @@ let offset_residual_mv = (offset + offset_swapped) / 2 * 1e3
 print offset_mv offset_swapped_mv offset_residual_mv
 
 * preamplifier noise, latch in reset with CALCLK high
-* the gain is taken from SENSE - SENSEREF to the latch inputs at 10 kHz
+* the gain is taken from SENSE - SENSEREF to the preamplifier outputs at 10 kHz
 alterparam swap = 0
 alterparam vin = 0
 reset
 ac dec 10 1e4 1e11
-let gain = abs(v(xcmp.latchm) - v(xcmp.latchp)) / abs(v(sense) - v(senseref))
+let gain = abs(v(xcmp.prem) - v(xcmp.prep)) / abs(v(sense) - v(senseref))
 let bandwidth = 0
 let points = length(frequency)
 let index = 0
@@ -126,7 +124,7 @@ end
 let gain_low = gain[0]
 set gain = "$&gain_low"
 set bandwidth = "$&bandwidth"
-noise v(xcmp.latchm, xcmp.latchp) isense dec 20 1e4 1e11
+noise v(xcmp.prem, xcmp.prep) isense dec 20 1e4 1e11
 let preamp_gain = $gain
 let preamp_bandwidth_ghz = $bandwidth / 1e9
 let output_noise_mv = onoise_total * 1e3
@@ -150,18 +148,5 @@ let decision_ns = max(decide_low, decide_high) * 1e9
 let decision_rise_ns = decide_high * 1e9
 let decision_fall_ns = decide_low * 1e9
 print decision_ns decision_rise_ns decision_fall_ns
-
-* kickback, the largest move of SENSE - SENSEREF in evaluations 4 and 5 from its value at the falling edge
-let sense_difference = v(sense) - v(senseref)
-meas tran sense_fourth find sense_difference at=$&fourth
-meas tran high_fourth max sense_difference from=$&fourth to=$&fourth_end
-meas tran low_fourth min sense_difference from=$&fourth to=$&fourth_end
-meas tran sense_fifth find sense_difference at=$&fifth
-meas tran high_fifth max sense_difference from=$&fifth to=$&fifth_end
-meas tran low_fifth min sense_difference from=$&fifth to=$&fifth_end
-let kick_fourth = max(high_fourth - sense_fourth, sense_fourth - low_fourth)
-let kick_fifth = max(high_fifth - sense_fifth, sense_fifth - low_fifth)
-let kick_mv = max(kick_fourth, kick_fifth) * 1e3
-print kick_mv
 .endc
 .end

@@ -23,40 +23,23 @@ cinm inm VSS 5f
 xpa1 prem inp ptail VSS sg13_lv_nmos w=32u l=0.4u ng=4   $ large area for offset, near weak inversion for gm
 xpa2 prep inm ptail VSS sg13_lv_nmos w=32u l=0.4u ng=4
 xptail ptail VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2  $ one unit, 159 uA
-* 3 kohm loads keep the pair out of triode at the fast corner, where its tail sits 0.73 V up
-xrlm VDD prem VSS rppd w=2u l=23u
-xrlp VDD prep VSS rppd w=2u l=23u
+xrlm VDD prem VSS rppd w=2u l=36u                        $ 4.7 kohm, gain 3.4 (ff) to 5.8 (ss)
+xrlp VDD prep VSS rppd w=2u l=36u
 * wire estimate
 cprem prem VSS 5f
 * wire estimate
 cprep prep VSS 5f
-
-* isolation stage
-* the latch pulls its inputs down by a few hundred millivolts as it fires. this stage takes that kick, so
-* the preamplifier and the sense lines do not see it. the mim capacitors hold the kick small enough that
-* this pair stays in saturation, and the narrow, long pair couples little of it back onto prem and prep
-xib1 latchm prep itail VSS sg13_lv_nmos w=4u l=0.8u ng=1
-xib2 latchp prem itail VSS sg13_lv_nmos w=4u l=0.8u ng=1
-xitail itail VBN VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2  $ one unit
-xrim VDD latchm VSS rppd w=2u l=36u                      $ 4.7 kohm
-xrip VDD latchp VSS rppd w=2u l=36u
-xclm latchm VSS cap_cmim w=5.8u l=5.8u
-xclp latchp VSS cap_cmim w=5.8u l=5.8u
-* wire estimate
-clatchm latchm VSS 5f
-* wire estimate
-clatchp latchp VSS 5f
 
 * clock, latch evaluates while CALCLK is low
 xckp clkb CALCLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 xckn clkb CALCLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * strongarm latch
-* its offset is divided by the gain of both stages, 5.9 at the fast corner, so the input pair can
-* stay small, which also keeps its kick small
+* a wide input pair, because the preamplifier gains only about 2.3 at the fast corner and
+* 4u left 13.8 mV of offset at 3 sigma there
 xltail ltail clkb VSS VSS sg13_lv_nmos w=4u l=0.13u
-xlin1 dm latchm ltail VSS sg13_lv_nmos w=16u l=0.2u ng=4
-xlin2 dp latchp ltail VSS sg13_lv_nmos w=16u l=0.2u ng=4
+xlin1 dm prem ltail VSS sg13_lv_nmos w=48u l=0.2u ng=12     $ offset divided by preamp gain
+xlin2 dp prep ltail VSS sg13_lv_nmos w=48u l=0.2u ng=12
 xlnx1 setb rstb dm VSS sg13_lv_nmos w=2u l=0.13u
 xlnx2 rstb setb dp VSS sg13_lv_nmos w=2u l=0.13u
 xlpx1 setb rstb VDD VDD sg13_lv_pmos w=2u l=0.13u
