@@ -175,6 +175,8 @@ each case. Each finding below carries its fix or its state.
        transfer and take part in calibration, with the switch drivers fed at slave levels, one code every
        2 ns and a raised-cosine CALCLK, which took a run from 13,400 to 16,500 timepoints on about 1,160 devices
        to 5,900 on about 510 at reltol 1e-3, and 12,500 to 13,800 at the reltol 1e-4 that G6 needed.
+       The CI run of commit d3f1aba took 2,630 s and 13,957 CPU-seconds in all, the inl runs 8,671 s of
+       summed wall time against 19,233 s.
      - the CI wall time and CPU time in the README.
    * - F6
      - Settling, second period. Each MSB main-cascode gate reached VBC through a 2 um PMOS, about 1 kohm at
@@ -335,20 +337,21 @@ measurements were found right.
      - The calibration transient stopped with a timestep too small at a comparator decision, and the
        latch's kickback moved SENSE - SENSEREF by 3.7 mV during a decision.
      - serious for CI
-     - The stop reproduced on the failing CI sample and, with looser tolerances, on the present inl bench.
-       Newton fails at every step size from the last accepted point, which closes a long step over a fast
-       regeneration, and any change of the timestep sequence passes it. The inl bench runs at reltol
-       1e-4; its fifteen runs finished at every corner (doc/notes/calibration-numeric-stop.rst). An
-       isolation stage between the preamplifier and the latch holds the kick at SENSE - SENSEREF under
-       0.3 mV (doc/notes/comparator-kickback.rst).
+     - Partly fixed. The stop reproduced on the failing CI sample and, with looser tolerances, on the
+       present inl bench. Newton fails at every step size from the last accepted point, which closes a long
+       step over a fast regeneration, and any change of the timestep sequence passes it. The inl bench runs
+       at reltol 1e-4, where its fifteen runs finished at every corner; with the isolation stage below one
+       CI run still stopped at fast, so the cause is not removed (doc/notes/calibration-numeric-stop.rst).
+       An isolation stage between preamplifier and latch held the kick under 0.3 mV but was taken back out
+       (doc/notes/comparator-kickback.rst), so the kick is open.
      - inl at every corner with mismatch; the inl bench with ``sense_offset`` at values around a trip point;
-       comparator bench (``kick_mv``).
+       comparator bench.
 
 Comparator isolation stage
 --------------------------
 
-The isolation stage between the comparator's preamplifier and latch (G6) was read by a reviewer who had no
-part in it, with the comparator bench at every corner and scratch decks of the comparator and odec_bias,
+The isolation stage between the comparator's preamplifier and latch (G6), since taken back out of the
+circuit, was read by a reviewer who had no part in it, with the comparator bench at every corner and scratch decks of the comparator and odec_bias,
 schematic, nominal devices unless a row says otherwise. The offset, noise, decision time and kick of the
 design note were reproduced, the offset that the stage adds was found small (0.59 mV at slow and 0.99 mV
 at fast at one sigma, 20 seeds, against 1.51 and 1.79 mV of the preamplifier), CMPOUT keeps its polarity,
@@ -369,12 +372,13 @@ crossed corners.
      - A large input leaks into the next decision, as in odec_cal's searches, where SWAP toggles and the
        trial steps shrink. At slow, after 17.4 mV with SW high, a 1.59 mV decision with SW low comes out
        wrong (the latch inputs read +7.3 mV against -16.9 mV settled); the comparator before the change
-       got it right up to 19.5 mV. At typical, after -49.9 mV, a 1.48 mV decision is wrong with the stage
+       got it right there and wrong after 19.5 mV. At typical, after -49.9 mV, a 1.48 mV decision is wrong with the stage
        and right without it. The swap switches (2 um PMOS) and the stage's outputs with their MIM
        capacitors form two slow poles; the bandwidth to the latch inputs is 0.20 GHz at slow. The
        comparator bench steps its input by 3 mV only, so it cannot see this.
      - moderate
-     - Open. Swap switches of 8 um gave no wrong decision after inputs up to 54.5 mV at slow and 49.9 mV
+     - Open. The stage was taken back out, but the comparator of commit d5e80bd, which the circuit
+       keeps, still decides wrong after 19.5 mV at slow. Swap switches of 8 um gave no wrong decision after inputs up to 54.5 mV at slow and 49.9 mV
        at typical, with decision times of 0.638, 0.384 and 0.273 ns and kick of 0.067, 0.157 and 0.313 mV
        at slow, typical and fast (reviewer's scratch decks), but their offset with mismatch and the inl
        bench on them were not run. The comparator bench should add a decision after a large, opposite,
@@ -385,11 +389,11 @@ crossed corners.
        Vds falls to 0.296 V, 61 mV into triode, and the preamplifier pair keeps 88 mV above its Vdsat, not
        0.26 V (that is its Vds).
      - minor
-     - The note is corrected. The kick at fast stays 0.273 mV.
-     - comparator bench at fast (``kick_mv``).
+     - The note is corrected, and the stage was taken back out.
+     - none needed.
    * - K3
      - The stage's tail sits 17 mV from triode at slow and carries 147 uA against 166 uA in the
        preamplifier's identical tail.
      - minor
-     - None tried; the gain at slow (10.35) meets every row.
-     - comparator bench at slow.
+     - The stage was taken back out.
+     - none needed.

@@ -10,7 +10,7 @@ in the converter:
 * VBC: the gates of the cell and reference cascodes, the cascode pull-ups of odec_caldrv and, behind the
   seven CM pull-ups, the 1 pF decoupling capacitor of every MSB cell's main cascode gate.
 * VBT: the master, slave and switch-driver tails of the ten retimers, the two clock receiver tails and the
-  tails of the comparator's preamplifier and isolation stage (doc/notes/comparator-kickback.rst).
+  tail of the comparator's preamplifier.
 
 Bench
 -----
@@ -32,9 +32,10 @@ Results
 -------
 
 The first three rows are from the bench of commit d5e80bd (odec_bias alone, schematic), the others from the
-bench above with the comparator of doc/notes/comparator-kickback.rst (extracted core, other blocks from their
-schematics), ``signoff sim signoff/odec.toml startup --corner C``. Times are from the start of the ramp. With
-the comparator of commit d5e80bd the same bench gave the same figures within 0.1 ns.
+bench above (extracted core, other blocks from their schematics), ``signoff sim signoff/odec.toml startup
+--corner C``, with the comparator's isolation stage of doc/notes/comparator-kickback.rst, which was taken back
+out of the circuit. With the comparator of commit d5e80bd, which the circuit keeps, the same bench gave the
+same figures within 0.1 ns. Times are from the start of the ramp.
 
 .. list-table:: Start-up of the bias lines
    :header-rows: 1

@@ -75,3 +75,12 @@ Fix
 The inl bench runs with reltol 1e-4, which the kit notes name for SG13G2's MOS transients. It takes 2.3 times
 the timepoints of reltol 1e-3 (13,547 against 5,862 at typical without mismatch), almost all of them in the
 calibration (10,210 against about 4,000).
+
+With reltol 1e-4 all fifteen inl runs finished, at 12,535 to 13,762 timepoints (``signoff sim
+signoff/odec.toml inl --corner typical,slow,fast`` on a copy of commit b6367fd, the comparator of commit
+d5e80bd). With the comparator's isolation stage of doc/notes/comparator-kickback.rst, a CI run of commit
+c795e07 at the same reltol stopped at fast sample 3, 410.703 ns, in calibration, again with "cause
+unrecorded". Reltol 1e-4 therefore does not remove the cause, and the runs so far are too few to show by
+how much it makes the stop rarer. The isolation stage was taken back out. The inl runs of the present circuit are the netlists of the fifteen
+runs above. A bench that finishes whatever a mismatch sample does to a decision is still open.
+

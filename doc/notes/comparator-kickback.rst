@@ -1,6 +1,12 @@
 Latch kickback on the sense lines
 =================================
 
+The isolation stage described here was in the circuit for one CI run and was taken back out. In that run
+(commit c795e07, stopped before its end) one of the fifteen inl runs, fast sample 3, stopped with a timestep too small at 410.7 ns
+during calibration, so inl and dnl could not be judged, and a review then showed a large input leaking into
+the next decision (K1 in doc/design_review.rst). The comparator keeps the circuit of commit d5e80bd, and its
+kick on the sense lines is open.
+
 odec_comparator compares SENSE, which carries the cal cascode drains of seven MSB cells, against SENSEREF,
 which carries the reference cell's. Both lines sit on 200 ohm to VDD, and one trim step is 19.8 uA, about
 3.97 mV across 200 ohm, so anything that moves SENSE against SENSEREF while the latch decides moves the trip
@@ -241,6 +247,6 @@ Open
 
 A review found that a large input leaks into the next decision at slow and typical, which the stage made
 worse: after 17.4 mV with SW high, a 1.59 mV decision with SW low comes out wrong at slow, where the
-comparator before the change decided right up to 19.5 mV. Swap switches of 8 um removed it in the
+comparator before the change decided right and went wrong only after 19.5 mV. Swap switches of 8 um removed it in the
 reviewer's scratch decks. The case and its state are K1 in doc/design_review.rst.
 

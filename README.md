@@ -33,54 +33,63 @@ terminals are one net, which leaves 189 (`make extracted`). The settle bench at 
 each netlist) gave the same output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
 on the merged netlist against 270 fF on Magic's.
 
-"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 7eea273 with an empty HOME; "sim" is
+"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit d3f1aba with an empty HOME; "sim" is
 `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off only when it
-is met at all of its corners, and `signoff/pending` lists every row that is not.
+is met at all of its corners, and `signoff/pending` lists every row that is not. The benches launch the data
+133 ps after the clock edge (Data launch below).
 
 | Row | Limit | Figure | Corner | Source, run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong; worst 0.19, 0.32, 0.19 LSB; full scale 9.97, 9.84, 10.09 mA | typical, slow, fast | extracted, CI | yes |
-| sfdr | at least 34 dBc | 43.3 to 45.3 dBc, worst at slow | typical, slow, fast | extracted, CI | yes |
-| glitch | at most 1 pV.s | 0.171 to 0.219 pV.s, worst at slow | typical, slow, fast | extracted, CI | yes |
-| settling | at most 200 ps | 169.7 ps (step 0.12 / 0.16 LSB off 200 ps after the edge) | slow | extracted, CI | yes |
+| convert_typical, convert | 0 wrong codes | 0 wrong; worst 0.18, 0.33, 0.18 LSB; full scale 9.97, 9.83, 10.10 mA | typical, slow, fast | extracted, CI | yes |
+| sfdr | at least 34 dBc | 45.5, 44.3, 45.4 dBc | typical, slow, fast | extracted, CI | yes |
+| glitch | at most 1 pV.s | 0.170, 0.233, 0.181 pV.s | typical, slow, fast | extracted, CI | yes |
+| settling | at most 200 ps | 169.7 ps (step 0.13 / 0.12 LSB off 200 ps after the edge) | slow | extracted, CI | yes |
 | power | at most 80 mW | 75.7 mW | typical | extracted, CI | yes |
-| inl | at most 0.5 LSB | 0.078 to 0.226 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
-| dnl | at most 0.5 LSB | 0.060 to 0.226 LSB | typical, slow, fast | extracted, CI | yes |
-| stretch: inl_before_trim | at most 0.5 LSB | 0.140 to 0.250 LSB | typical, slow, fast | extracted, CI | yes |
-| trim_step_error | at most 10% | 8.0%, 12.1%, 8.9% | typical, slow, fast | extracted, CI | no |
-| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.910 to +0.970 LSB at worst | typical, slow, fast | extracted, CI | yes |
+| inl | at most 0.5 LSB | 0.084 to 0.185, 0.099 to 0.289, 0.073 to 0.136 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
+| dnl | at most 0.5 LSB | 0.066 to 0.227, 0.064 to 0.331, 0.074 to 0.191 LSB | typical, slow, fast | extracted, CI | yes |
+| stretch: inl_before_trim | at most 0.5 LSB | 0.145 to 0.244, 0.135 to 0.251, 0.140 to 0.215 LSB | typical, slow, fast | extracted, CI | yes |
+| trim_step_error | at most 10% | 8.0, 5.4, 8.8% | typical, slow, fast | extracted, CI | yes |
+| trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.910 and +0.978 LSB at worst | typical, slow, fast | extracted, CI | yes |
 | trim_switch_drop | at most 20 mV | 17.3 mV | slow | extracted, CI | yes |
-| comparator_offset | within 10 mV at 3 sigma | 8.1 mV, five samples | typical, slow, fast | schematic, CI | yes |
-| comparator_noise | at most 0.5 mV rms | 0.34 mV (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, CI | yes |
-| comparator_decision | at most 2 ns | 0.90 ns at slow | typical, slow, fast | schematic, CI | yes |
-| bias_startup | at most 1 us | 105, 126, 108 ns | typical, slow, fast | schematic, CI | yes |
-| core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.04, 10.12, 10.09 mA | typical, slow, fast | extracted, CI | yes |
+| comparator_offset | within 10 mV at 3 sigma | 5.38, 5.14, 8.10 mV, five samples | typical, slow, fast | schematic, CI | yes |
+| comparator_noise | at most 0.5 mV rms | 0.254, 0.245, 0.337 mV (estimate from .noise of the preamplifier) | typical, slow, fast | schematic, CI | yes |
+| comparator_decision | at most 2 ns | 0.49, 0.90, 0.33 ns | typical, slow, fast | schematic, CI | yes |
+| bias_startup | at most 1 us | 168, 189, 153 ns with the whole converter on the bias lines | typical, slow, fast | extracted core, other blocks schematic, CI | yes |
+| core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.02, 10.09, 10.06 mA, switch gates from real drivers (0.23, 0.44 and 0.37% of full scale on the off side) | typical, slow, fast | extracted, CI | yes |
+| convert_crossed (odec_crossed.toml) | 0 wrong codes | 64 wrong at slow_hot, slow_fast_passives and fast_low_supply (full scale 9.12, 8.87, 9.59 mA, no code more than 0.36 LSB off its line), 0 wrong at fast_cold (10.10 mA) | four crossed corners | extracted, CI | no |
+| settling_crossed (odec_crossed.toml) | at most 200 ps | 213.8 and 206.3 ps (a full-scale step 0.88 and 0.63 LSB short 200 ps after the edge) | slow_hot, slow_fast_passives | extracted, CI | no |
 | stretch: power_5gs | at most 80 mW | 81.9 mW | typical | extracted, CI | no |
-| stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.60 LSB), 0 at fast; slow not measured | typical, fast | extracted, CI | no |
-| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.6 and 44.5 dBc, 0.195 and 0.153 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
+| stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.58 LSB), 0 at fast (0.38 LSB); slow not measured | typical, fast | extracted, CI | no |
+| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5 and 43.8 dBc, 0.179 and 0.147 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
 | stretch: the 5 GS/s rows at slow | | not measured: the flip-flop clock has fewer than four rising edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
-`signoff run signoff/odec.toml` ended `SIGNOFF OPEN` with the decoder-slip fault caught by convert_typical, and
-`signoff run signoff/odec_core.toml` ended `SIGNOFF PASS` with both layout faults caught.
+`signoff run signoff/odec.toml` ended `SIGNOFF OPEN` with the decoder-slip fault caught by convert_typical,
+`signoff run signoff/odec_core.toml` ended `SIGNOFF PASS` with both layout faults caught, and `signoff run
+signoff/odec_crossed.toml` ended `SIGNOFF OPEN` with its two rows pending.
 
-At slow a full-scale step is 0.12 and 0.16 LSB off 200 ps after the flip-flop clock edge, and the held-code
-clock ripple is 11.0 mV (settle bench, CI). The decoder spreads its outputs over 64.7, 134.2 and 39.4 ps at
-typical, slow and fast (`make decoder`, sim), over the architecture's 60 ps at slow. The launch window at slow
-still spans 98 to 168 ps, and the benches launch the data at 133 ps, 35 ps inside either end (Data launch).
-The CI figures of the table were taken with the data launched at 158 ps. Of the benches, only convert has run
-at 133 ps so far.
+The inl bench holds the blocks that set the static transfer and take part in calibration (bias, extracted
+core, termination, the ten switch drivers fed at slave levels, calibration drivers, comparator and the
+calibration logic through d_cosim). It reads every code 1.8 ns after the stimulus applies it, one code every
+2 ns, before calibration and 176 ns after it, and runs at reltol 1e-4 (doc/notes/inl-run-cost.rst,
+doc/notes/calibration-numeric-stop.rst). The convert, sfdr, glitch and settle benches pair each flip-flop
+clock edge with the pin period that made it and print the clock's insertion delay, 301, 423 and 231 ps at
+typical, slow and fast in convert (doc/notes/measurement-alignment.rst).
+
+At slow a full-scale step is 0.13 and 0.12 LSB off 200 ps after the flip-flop clock edge, and the held-code
+clock ripple is 11.3 mV (settle bench, CI). The decoder spreads its outputs over 64.7, 134.2 and 39.4 ps at
+typical, slow and fast (`make decoder`, sim on commit a77b7f1), over the architecture's 60 ps at slow.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
-first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 7eea273, with the scaled
+first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit d3f1aba, with the scaled
 retimer latches and clock leaves of doc/notes/retimer-power.rst and the thermometer multiplexers in the decoder.
 
 | Block | Before (mW) | Now (mW) |
 |---|---|---|
 | retimers (master, slave, switch driver) | 42.9 | 29.7 |
 | clock receiver, replica and tree | 22.2 | 17.5 |
-| output current (termination and bench load) | 12.0 | 12.1 |
-| decoder | 9.7 | 12.2 |
+| output current (termination and bench load) | 12.0 | 12.2 |
+| decoder | 9.7 | 12.1 |
 | comparator and reference cell | 1.8 | 1.8 |
 | core (trim sources off the summing node) | 1.2 | 1.6 |
 | bias | 0.8 | 0.8 |
@@ -195,17 +204,32 @@ SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. 
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages it
 needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
 
-The CI run of commit 7eea273 (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 3,824 s, over the 45
-minutes that the whole run is held to. The signoff run of odec.toml took 3,453 s for its rows and 277 s for
-its fault. Wall time of the runs with all eight cores busy, summed over each bench's runs: inl 19,233 s over
-fifteen (13,400 to 16,500 timepoints each, 1,515 s at most), sfdr 2,382 s over six, convert 1,823 s over six,
-glitch 1,507 s over six, power 794 s over two, comparator 435 s over eighteen, trim 375 s over three, settle
-173 s over two, startup 6 s over three. The run of commit 4ce32a9 took 5,765 s, with six inl runs cut off at
-30 minutes. The difference was not split between its causes: the merged netlist of the core, the changed
-retimers and decoder, and the runs that were cut off. A later run on commit 3377a5e, with the sign unit's tenth
-widened to 5.5 um fingers, took 3,271 s and met trim_step_error at every corner (8.0, 5.4 and 8.8%), but two
-inl runs stopped with a timestep too small and the run ended `SIGNOFF FAIL`, so that change was taken back
-(doc/notes/trim-steps.rst).
+The CI run of commit d3f1aba (`.ci/run` on a fresh clone, empty HOME, 8 cores, two other simulations
+running beside it) took 2,630 s against the 45 minutes that the whole run is held to, and `times` at its end
+gave 13,916 s of user and 41 s of system CPU for everything it ran, close to two hours on a CI machine of
+two cores. The signoff run of odec.toml took 2,303 s for its rows and 277 s for its fault,
+odec_crossed.toml 537 s and odec_core.toml under a minute, side by side. Wall time of each bench's runs, from
+the start of its deck to the end of its log, summed, with eight or more runs sharing the eight cores:
+
+| Bench | Runs | Summed wall time | Longest run | Timepoints a run |
+|---|---|---|---|---|
+| inl | 15 | 8,671 s | 690 s | 12,535 to 13,762 |
+| sfdr | 6 | 2,755 s | 561 s | 5,141 to 7,917 |
+| convert | 6 | 2,140 s | 502 s | 2,824 to 4,470 |
+| convert, crossed corners | 4 | 1,760 s | 532 s | 3,313 to 4,812 |
+| glitch | 6 | 1,670 s | 343 s | 2,678 to 4,742 |
+| power | 2 | 876 s | 509 s | 6,059 to 7,045 |
+| comparator | 18 | 402 s | 27 s | |
+| trim | 3 | 336 s | 129 s | |
+| settle, crossed corners | 2 | 335 s | 176 s | 984 to 1,036 |
+| settle | 2 | 211 s | 119 s | 779 to 1,035 |
+| startup | 3 | 209 s | 79 s | |
+| core (odec_core.toml) | 3 | 37 s | 14 s | |
+
+The same sum was 19,233 s for the fifteen inl runs of commit 7eea273, which simulated the whole converter. The
+inl bench now holds about 510 devices against about 1,160, and at the reltol of 1e-4 that the calibration's
+numeric stops needed it takes about as many timepoints as before (doc/notes/inl-run-cost.rst,
+doc/notes/calibration-numeric-stop.rst). At reltol 1e-3 it took about 5,900.
 
 ## Ports of odec_top
 
