@@ -48,13 +48,17 @@ extracted core):
      - the bridges are not what costs
    * - transient step 1 ns, raised-cosine CALCLK through two inverters
      - 5,862
-     - the bench as it is now
+     - at reltol 1e-3
+   * - the same at reltol 1e-4, the bench as it is now
+     - 12,535 to 13,762 (fifteen runs with mismatch, CI run of commit d3f1aba)
+     - 10,210 of 13,547 in calibration at typical without mismatch
 
 A calibration cycle cost 30 timepoints after each CALCLK rising edge and 25 after each falling edge. A pulse
 source puts a breakpoint at every corner, and ngspice restarts its step at a tenth of the shorter neighbouring
 interval after each breakpoint, then grows it by at most a factor of two a step. The CMOS inverters that now
 square up a raised cosine give edges of the same speed at the comparator without breakpoints, which took 18%
-off the run. The calibration clock runs 76 cycles, three more than odec_cal needs for reset, start and seven
+off the run. The reltol of 1e-4 that the calibration's numeric stops needed (doc/notes/calibration-numeric-stop.rst)
+then more than doubled it again. The calibration clock runs 76 cycles, three more than odec_cal needs for reset, start and seven
 cells of ten cycles.
 
 Failures
