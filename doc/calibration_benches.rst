@@ -202,8 +202,13 @@ with a nominal preamplifier gain of 4.8, 5.5 and 2.8 at typical, slow and fast.
 Bias start-up
 -------------
 
+The figures of this section are from the earlier bench, which simulated odec_bias alone. The bench now ramps
+the supply on the whole converter, with every load on the bias lines, and its figures and method are in
+doc/notes/bias-startup-loads.rst (168, 189 and 153 ns at typical, slow and fast in the CI run of commit
+d3f1aba).
+
 odec_bias closes a loop through VBN, the cascode-gate branch, VBC and the reference leg's cascode, which
-needs VBC before IREF can flow through the reference leg. ``benches/startup.sp`` ramps VDD and the 100 uA
+needs VBC before IREF can flow through the reference leg. The earlier ``benches/startup.sp`` ramped VDD and the 100 uA
 reference from 0 V in 100 ns with every node at 0 V (``uic``), and ``meas/startup.py`` prints the time from
 the start of the ramp until VBN and VBC stay within 1% of their final values. Each final value must match
 the operating point of the closed loop within 1%, so a start-up into another state fails.

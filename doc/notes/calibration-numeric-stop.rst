@@ -84,3 +84,15 @@ unrecorded". Reltol 1e-4 therefore does not remove the cause, and the runs so fa
 how much it makes the stop rarer. The isolation stage was taken back out. The inl runs of the present circuit are the netlists of the fifteen
 runs above. A bench that finishes whatever a mismatch sample does to a decision is still open.
 
+The comparator's designer ran the bench of commit d5e80bd at reltol 1e-3 at typical without mismatch with
+sense_offset at -1, 0, 1, 1.5, 2, 2.5, 3 and 10 mV. With the isolation stage the run at 0 mV stopped at
+250.96 ns and the others finished; with the comparator of commit d5e80bd the run at 0 mV stopped at
+392.79 ns. Most stops fell as a CALCLK falling edge started, and d_cosim warned "XSPICE time is behind
+vtime" there, which points at the event-driven bridge's timing against a rejected analog step as a part
+of the cause that was not traced further. The same runs showed a second effect of reltol 1e-3: the trims
+scattered between runs (inl 0.129 to 0.418 LSB) because ngspice crossed a whole latch decision in about
+100 ps and sometimes landed in the wrong state. With a step limit of 20 ps in a scratch copy every
+decision was right and every cell trimmed to -1 (doc/notes/comparator-kickback.rst). With reltol 1e-4 and
+the isolation stage, five samples at typical finished in a scratch copy (about 12,700 timepoints a run),
+where at reltol 1e-3 three of the five had stopped.
+
