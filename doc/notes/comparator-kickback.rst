@@ -2,10 +2,10 @@ Latch kickback on the sense lines
 =================================
 
 The isolation stage described here was in the circuit for one CI run and was taken back out. In that run
-(commit c795e07, stopped before its end) one of the fifteen inl runs, fast sample 3, stopped with a timestep too small at 410.7 ns
-during calibration, so inl and dnl could not be judged, and a review then showed a large input leaking into
-the next decision (K1 in doc/design_review.rst). The comparator keeps the circuit of commit d5e80bd, and its
-kick on the sense lines is open.
+(commit c795e07, stopped before its end) one of the fifteen inl runs, fast sample 3, stopped with a timestep
+too small at 410.7 ns during calibration, so inl and dnl could not be judged, and a review then showed a large
+input leaking into the next decision (K1 in doc/design_review.rst). The comparator keeps the circuit of commit
+d5e80bd, and its kick on the sense lines is open.
 
 odec_comparator compares SENSE, which carries the cal cascode drains of seven MSB cells, against SENSEREF,
 which carries the reference cell's. Both lines sit on 200 ohm to VDD, and one trim step is 19.8 uA, about
@@ -90,7 +90,11 @@ same bench on the comparator of commit d5e80bd (before), schematic:
 
 Twenty samples of the new comparator (``--samples 20``) give a standard deviation of 1.68 mV at fast and 1.44
 mV at slow, 5.0 and 4.3 mV at 3 sigma about the mean. The isolation stage costs one more unit of tail current
-from VBT and two small MIM capacitors. The noise estimate takes the preamplifier's .noise with the latch in
+from VBT and two small MIM capacitors. In the operating point of the startup bench (whole converter, CALCLK
+low, extracted core) the supply current rose from 38.16 to 38.34 mA at typical, from 30.64 to 30.80 mA at slow
+and from 44.64 to 45.08 mA at fast. The power bench at typical read 75.89 mW in all, 2.00 mW of it in the
+comparator's supply (``signoff sim signoff/odec.toml power --corner typical --at fclk=4e9``, extracted core).
+The noise estimate takes the preamplifier's .noise with the latch in
 reset, so it does not include the sampling of the latch's own input.
 
 Attempts
