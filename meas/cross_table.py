@@ -16,9 +16,14 @@ FIRST_LINE = re.compile(r"(\w+)=" + NUMBER + r"(?:,|$)")
 LOG_LINE = re.compile(r"^(\w+)\s*=\s*" + NUMBER + r"\s*$", re.M)
 
 
+def first_line_figures(line):
+    """Figures of the first line that signoff sim prints for a run, as text by name."""
+    return dict(FIRST_LINE.findall(line.partition(": ")[2]))
+
+
 def figures_of(folder, corner, bench, first_line):
     """Figures from the first line that signoff sim printed, then from the run's own logs; none if that line has none."""
-    figures = dict(FIRST_LINE.findall(first_line.partition(": ")[2]))
+    figures = first_line_figures(first_line)
     if not figures:
         return figures
     run = Path(folder) / f"{corner}-{bench}" / "spec" / bench / corner

@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)"
-FIGURE = re.compile(r"(\w+)=" + NUMBER + r"(?:,|$)")
+from cross_table import first_line_figures
+
 POST_ERROR = re.compile(r"the post of bench \w+ exited with \d+: error: ([^;]*)")
 CORNERS = ["typical", "slow", "fast"]
 
@@ -19,7 +19,7 @@ def runs_of(folder):
             continue
         lines = log.read_text().splitlines()
         first = lines[0] if lines else ""
-        figures = {name: float(value) for name, value in FIGURE.findall(first.partition(": ")[2])}
+        figures = {name: float(value) for name, value in first_line_figures(first).items()}
         # the simulation ran but its output cannot be read as the codes launched, which fails the launch
         error = POST_ERROR.search(first)
         if error and not figures:
