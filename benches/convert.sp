@@ -1,8 +1,8 @@
-ODEC convert: 64 Gray codes in a fixed shuffled order, one period each
+ODEC convert: 64 Gray codes in a fixed shuffled order, then a ramp up and down, one period each
 .param fclk=4e9
 .param per={1/fclk}
 .param tlaunch=133p
-.csparam stop={82*per}
+.csparam stop={210*per}
 
 .include $ROOT/circuits/odec_top.spice
 .include $ROOT/benches/fixture.inc

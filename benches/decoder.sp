@@ -2,7 +2,7 @@ odec decoder and clock tree with their flip-flops: swing and edges at the clock 
 .param fclk=4e9
 .param per={1/fclk}
 .param tlaunch=133p
-.csparam stop={91*per}
+.csparam stop={219*per}
 
 .include $ROOT/circuits/odec_decoder.spice
 .include $ROOT/circuits/odec_clock.spice

@@ -23,6 +23,11 @@ def convert_order():
     return [(37 * i + 11) % CODES for i in range(CODES)]
 
 
+def ramp():
+    # every step between neighbouring codes, both ways, which the shuffled order never takes
+    return list(range(CODES)) + list(range(CODES - 1, -1, -1))
+
+
 def tone(cycles, samples):
     return [round((CODES - 1) / 2 * (1 + math.sin(2 * math.pi * cycles * n / samples))) for n in range(samples)]
 
@@ -40,7 +45,7 @@ def settle_sequence(hold=8):
 
 
 # eight periods of warm-up, because the flip-flop clock takes about six to settle at the slow corner
-CONVERT = {"warmup": [0] * 8, "codes": convert_order(), "tail": [0] * 6}
+CONVERT = {"warmup": [0] * 8, "codes": convert_order() + ramp(), "tail": [0] * 6}
 TONE_WARMUP = 8
 TONE_RECORD = 128
 SETTLE_HOLD = 8

@@ -168,10 +168,13 @@ def ideal_levels(full_scale_a=10e-3, load=25.0):
     return (np.arange(64) - 31.5) * 2 * load * full_scale_a / 63
 
 
+CODES = np.arange(64)
+
+
 def test_convert_counts_nothing_on_an_ideal_dac():
-    wrong, error, full_scale = convert.wrong_codes(ideal_levels(), 25.0)
-    assert wrong == 0 and error < 1e-9
-    assert full_scale == pytest.approx(10e-3)
+    figures = convert.wrong_codes(CODES, ideal_levels(), 25.0)
+    assert figures["wrong_codes"] == 0 and figures["max_error_lsb"] < 1e-9
+    assert figures["fullscale_ma"] == pytest.approx(10.0)
 
 
 def test_convert_counts_a_code_off_by_more_than_half_an_lsb():
@@ -179,15 +182,50 @@ def test_convert_counts_a_code_off_by_more_than_half_an_lsb():
     lsb = levels[1] - levels[0]
     levels[40] += 0.6 * lsb
     levels[41] += 0.4 * lsb
-    assert convert.wrong_codes(levels, 25.0)[0] == 1
+    assert convert.wrong_codes(CODES, levels, 25.0)["wrong_codes"] == 1
+
+
+def test_convert_counts_a_code_once_however_many_of_its_readings_miss():
+    codes = np.concatenate([CODES, CODES, CODES[::-1]])
+    levels = ideal_levels()[codes]
+    lsb = ideal_levels()[1] - ideal_levels()[0]
+    levels[64 + 5] -= 0.95 * lsb
+    levels[64 + 13] -= 0.45 * lsb
+    levels[128 + 63 - 5] -= 0.6 * lsb
+    figures = convert.wrong_codes(codes, levels, 25.0)
+    assert figures["wrong_codes"] == 1 and figures["off_line_words"] == 2
+    assert figures["max_error_lsb"] == pytest.approx(0.95)
+
+
+def test_convert_line_runs_through_the_first_readings_of_the_end_codes():
+    codes = np.concatenate([CODES[::-1], CODES, CODES[::-1]])
+    levels = ideal_levels()[codes]
+    lsb = ideal_levels()[1] - ideal_levels()[0]
+    levels[64] += 0.3 * lsb
+    levels[127] -= 0.3 * lsb
+    levels[128] += 0.2 * lsb
+    figures = convert.wrong_codes(codes, levels, 25.0)
+    assert figures["wrong_codes"] == 0 and figures["max_error_lsb"] == pytest.approx(0.3)
+    assert figures["fullscale_ma"] == pytest.approx(10.0)
+    assert figures["fullscale_mean_ma"] == pytest.approx(10.0 * (1 - 0.4 / 63 / 3))
+
+    levels[0] += 3 * lsb
+    figures = convert.wrong_codes(codes, levels, 25.0)
+    assert figures["fullscale_ma"] == pytest.approx(10.0 * 66 / 63)
+    assert figures["max_error_lsb"] == pytest.approx(3.3 * 63 / 66)
+
+
+def test_convert_refuses_readings_without_an_end_code():
+    with pytest.raises(MeasureError, match="no code 0"):
+        convert.wrong_codes(CODES[1:], ideal_levels()[1:], 25.0)
 
 
 def test_convert_fails_every_code_at_eight_milliamperes():
-    assert convert.wrong_codes(ideal_levels(8e-3), 25.0)[0] == 64
+    assert convert.wrong_codes(CODES, ideal_levels(8e-3), 25.0)["wrong_codes"] == 64
 
 
 def test_convert_fails_every_code_with_outputs_exchanged():
-    assert convert.wrong_codes(-ideal_levels(), 25.0)[0] == 64
+    assert convert.wrong_codes(CODES, -ideal_levels(), 25.0)["wrong_codes"] == 64
 
 
 PERIOD = 250e-12
@@ -195,9 +233,10 @@ SUPPLY = 1.2
 
 
 def clocked_record(folder, name, sequence, levels, periods, start=0, insertion=430e-12, latency=1, tau=15e-12,
-                   missing=None):
+                   missing=None, misread=None):
     """A bench record in which the flip-flop clock follows pin edge n + start on, and the output settles
-    exponentially to the word launched latency periods before each edge."""
+    exponentially to the word launched latency periods before each edge. misread maps a word to the code that
+    the output takes in its place."""
     time = np.arange(0, periods * PERIOD, 2e-12)
     pins = np.arange(start, periods)
     edges = pins * PERIOD + common.PIN_EDGE + insertion
@@ -216,7 +255,7 @@ def clocked_record(folder, name, sequence, levels, periods, start=0, insertion=4
         if index + 1 < edges.size:
             after &= time < edges[index + 1]
         begin = np.interp(edge, time, output)
-        target = levels[sequence[word]]
+        target = levels[(misread or {}).get(word, sequence[word])]
         output[after] = target + (begin - target) * np.exp(-(time[after] - edge) / tau)
         output[time >= (edges[index + 1] if index + 1 < edges.size else time[-1])] = output[after][-1]
 
@@ -234,13 +273,16 @@ def run(tmp_path, monkeypatch):
     return tmp_path
 
 
+CONVERT_PERIODS = len(codes.SEQUENCES["convert"]) + 4
+
+
 @pytest.mark.parametrize("start", [0, 1, 2])
 def test_convert_reads_codes_however_late_the_clock_starts(run, start):
     levels = ideal_levels()
     lsb = levels[1] - levels[0]
     levels[20] += 0.3 * lsb
     levels[45] -= 0.7 * lsb
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=start)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, CONVERT_PERIODS, start=start)
     figures = convert.measure()
     assert figures["wrong_codes"] == 1 and figures["off_line_codes"] == 1
     assert figures["max_error_lsb"] == pytest.approx(0.7, abs=1e-3)
@@ -251,43 +293,54 @@ def test_convert_reads_codes_however_late_the_clock_starts(run, start):
 
 
 def test_convert_finds_a_longer_latency(run):
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 82, latency=3, insertion=300e-12)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), CONVERT_PERIODS, latency=3, insertion=300e-12)
     figures = convert.measure()
     assert figures["wrong_codes"] == 0
     assert figures["latency_periods"] == 3 and figures["clock_start_periods"] == 0
     assert figures["insertion_ps"] == pytest.approx(300.0, abs=0.5)
 
 
+def test_convert_counts_a_ramp_word_read_as_its_neighbour(run):
+    # code 5 read as 4 on the way up only, as when a decoder output is left a runt by the word before
+    sequence = codes.SEQUENCES["convert"]
+    word = len(codes.CONVERT["warmup"]) + 64 + 5
+    assert sequence[word - 1:word + 1] == [4, 5]
+    clocked_record(run, "convert.dat", sequence, ideal_levels(), CONVERT_PERIODS, start=2, misread={word: 4})
+    figures = convert.measure()
+    assert figures["wrong_codes"] == 1 and figures["off_line_codes"] == 1 and figures["off_line_words"] == 1
+    assert figures["max_error_lsb"] == pytest.approx(1.0, abs=1e-3)
+
+
 def test_convert_counts_a_wrong_parity_as_wrong_codes(run):
     # the decoder_slip fault inverts the binary cell of one unit for every word
     levels = ideal_levels()[np.arange(64) ^ 1]
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=2)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, CONVERT_PERIODS, start=2)
     figures = convert.measure()
     assert figures["off_line_codes"] > 32 and figures["wrong_codes"] == 64
     assert figures["fit_rms_lsb"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_convert_counts_every_code_with_outputs_exchanged(run):
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], -ideal_levels(), 82, start=2)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], -ideal_levels(), CONVERT_PERIODS, start=2)
     figures = convert.measure()
     assert figures["wrong_codes"] == 64 and figures["fullscale_ma"] == pytest.approx(-10.0, abs=1e-3)
 
 
 def test_convert_refuses_an_output_that_fits_no_pairing(run):
     levels = np.random.default_rng(7).permutation(ideal_levels())
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, 82, start=1)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], levels, CONVERT_PERIODS, start=1)
     with pytest.raises(MeasureError, match="fits no pairing"):
         convert.measure()
 
 
 def test_convert_refuses_a_clock_that_misses_an_edge(run):
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 82, start=1, missing=40)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), CONVERT_PERIODS, start=1, missing=40)
     with pytest.raises(MeasureError, match="misses or adds"):
         convert.measure()
 
 
 def test_convert_refuses_a_record_too_short_for_the_codes(run):
-    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), 70, start=2)
+    clocked_record(run, "convert.dat", codes.SEQUENCES["convert"], ideal_levels(), CONVERT_PERIODS - 12, start=2)
     with pytest.raises(MeasureError, match="too short"):
         convert.measure()
 
