@@ -34,37 +34,39 @@ xin3c D3 d3c VDD VSS odec_decoder_inv wn=6.45u wp=11.61u ngn=4 ngp=8
 xin2a D2 d2n VDD VSS odec_decoder_inv wn=2.03u wp=5.08u ngn=1 ngp=4
 xin2t d2n d2t VDD VSS odec_decoder_inv wn=6.10u wp=15.25u ngn=4 ngp=11
 xin2c D2 d2c VDD VSS odec_decoder_inv wn=2.54u wp=4.57u ngn=2 ngp=3
-xin1a D1 d1n VDD VSS odec_decoder_inv wn=0.55u wp=1.37u ngn=1 ngp=1
-xin1t d1n d1t VDD VSS odec_decoder_inv wn=1.64u wp=4.10u ngn=1 ngp=3
-xin1c D1 d1c VDD VSS odec_decoder_inv wn=0.68u wp=1.23u ngn=1 ngp=1
-xin0a D0 d0n VDD VSS odec_decoder_inv wn=0.34u wp=0.85u ngn=1 ngp=1
-xin0t d0n d0t VDD VSS odec_decoder_inv wn=1.01u wp=2.54u ngn=1 ngp=2
-xin0c D0 d0c VDD VSS odec_decoder_inv wn=0.42u wp=0.76u ngn=1 ngp=1
+* the d1 and d0 paths up to level 2 are twice the widths that their loads ask. they
+* carry one-period pulses (4, 5, 6 of a ramp), which the smaller gates left as runts at slow
+xin1a D1 d1n VDD VSS odec_decoder_inv wn=1.10u wp=2.74u ngn=1 ngp=2
+xin1t d1n d1t VDD VSS odec_decoder_inv wn=3.28u wp=8.20u ngn=2 ngp=6
+xin1c D1 d1c VDD VSS odec_decoder_inv wn=1.36u wp=2.46u ngn=1 ngp=2
+xin0a D0 d0n VDD VSS odec_decoder_inv wn=0.68u wp=1.70u ngn=1 ngp=1
+xin0t d0n d0t VDD VSS odec_decoder_inv wn=2.02u wp=5.08u ngn=1 ngp=4
+xin0c D0 d0c VDD VSS odec_decoder_inv wn=0.84u wp=1.52u ngn=1 ngp=1
 
 * level 1, gray pairs and pass stages
 xx54t d5t d4t d5c d4c x54t VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
 xx54c d5t d4c d5c d4t x54c VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
 xx32t d3t d2t d3c d2c x32t VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
 xx32c d3t d2c d3c d2t x32c VDD VSS odec_decoder_aoi wn=11.86u wp=20.16u ngn=8 ngp=14
-xx10t d1t d0t d1c d0c x10t VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=1 ngp=2
-xx10c d1t d0c d1c d0t x10c VDD VSS odec_decoder_aoi wn=1.97u wp=3.35u ngn=1 ngp=2
+xx10t d1t d0t d1c d0c x10t VDD VSS odec_decoder_aoi wn=3.94u wp=6.70u ngn=3 ngp=5
+xx10c d1t d0c d1c d0t x10c VDD VSS odec_decoder_aoi wn=3.94u wp=6.70u ngn=3 ngp=5
 xp5t d5c VDD VSS VDD p5t VDD VSS odec_decoder_aoi wn=15.96u wp=27.13u ngn=11 ngp=19
 xp5c d5t VDD VSS VDD p5c VDD VSS odec_decoder_aoi wn=15.96u wp=27.13u ngn=11 ngp=19
 xp4t d4c VDD VSS VDD p4t VDD VSS odec_decoder_aoi wn=27.36u wp=46.51u ngn=19 ngp=32
 xp4c d4t VDD VSS VDD p4c VDD VSS odec_decoder_aoi wn=27.36u wp=46.51u ngn=19 ngp=32
 xp3t d3c VDD VSS VDD p3t VDD VSS odec_decoder_aoi wn=36.48u wp=62.02u ngn=25 ngp=43
 xp3c d3t VDD VSS VDD p3c VDD VSS odec_decoder_aoi wn=36.48u wp=62.02u ngn=25 ngp=43
-xp1t d1c VDD VSS VDD p1t VDD VSS odec_decoder_aoi wn=2.44u wp=4.14u ngn=2 ngp=3
-xp1c d1t VDD VSS VDD p1c VDD VSS odec_decoder_aoi wn=2.44u wp=4.14u ngn=2 ngp=3
+xp1t d1c VDD VSS VDD p1t VDD VSS odec_decoder_aoi wn=4.88u wp=8.28u ngn=3 ngp=6
+xp1c d1t VDD VSS VDD p1c VDD VSS odec_decoder_aoi wn=4.88u wp=8.28u ngn=3 ngp=6
 
 * level 2
 * a = g4 + g3 and c = g4 and not g3 are multiplexers on g3, b is g4
 xb2t x54t x32t x54c x32c b2t VDD VSS odec_decoder_aoi wn=8.89u wp=15.12u ngn=6 ngp=10
 xb2c x54t x32c x54c x32t b2c VDD VSS odec_decoder_aoi wn=8.89u wp=15.12u ngn=6 ngp=10
-xr1t p1c VDD VSS VDD r1t VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=4
-xr1c p1t VDD VSS VDD r1c VDD VSS odec_decoder_aoi wn=3.65u wp=6.21u ngn=3 ngp=4
-xr10t x10c VDD VSS VDD r10t VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=3
-xr10c x10t VDD VSS VDD r10c VDD VSS odec_decoder_aoi wn=2.96u wp=5.03u ngn=2 ngp=3
+xr1t p1c VDD VSS VDD r1t VDD VSS odec_decoder_aoi wn=7.30u wp=12.42u ngn=5 ngp=9
+xr1c p1t VDD VSS VDD r1c VDD VSS odec_decoder_aoi wn=7.30u wp=12.42u ngn=5 ngp=9
+xr10t x10c VDD VSS VDD r10t VDD VSS odec_decoder_aoi wn=5.92u wp=10.06u ngn=4 ngp=7
+xr10c x10t VDD VSS VDD r10c VDD VSS odec_decoder_aoi wn=5.92u wp=10.06u ngn=4 ngp=7
 xs5t p5c VDD VSS VDD s5t VDD VSS odec_decoder_aoi wn=23.94u wp=40.70u ngn=17 ngp=28
 xs5c p5t VDD VSS VDD s5c VDD VSS odec_decoder_aoi wn=23.94u wp=40.70u ngn=17 ngp=28
 xat p3t VSS p3c p4c at VDD VSS odec_decoder_aoi wn=13.68u wp=23.26u ngn=9 ngp=16
