@@ -397,3 +397,26 @@ crossed corners.
      - minor
      - The stage was taken back out.
      - none needed.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Ramp at slow: a D0 change, then D1, leaves L0 a runt, so codes 8k+5 and 8k+2 read one LSB off.
+     - serious
+     - D1 and D0 paths to level 2 at twice their widths.
+     - convert, with a ramp 0..63..0.
+   * - L2
+     - The ports table did not say where the clock's 0.6 Vpp is taken; 0.3 Vpp at the pins stops the clock at slow.
+     - minor
+     - Ports table gives the level at the pins.
+     - scratch transient at slow.

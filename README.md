@@ -77,8 +77,9 @@ clock edge with the pin period that made it and print the clock's insertion dela
 typical, slow and fast in convert (doc/notes/measurement-alignment.rst).
 
 At slow a full-scale step is 0.13 and 0.12 LSB off 200 ps after the flip-flop clock edge, and the held-code
-clock ripple is 11.3 mV (settle bench, CI). The decoder spreads its outputs over 64.7, 134.2 and 39.4 ps at
-typical, slow and fast (`make decoder`, sim on commit a77b7f1), over the architecture's 60 ps at slow.
+clock ripple is 11.3 mV (settle bench, CI). The decoder spreads its outputs over 37.9, 74.7 and 26.8 ps at
+typical, slow and fast, with no flip-flop bit wrong (`make decoder`, sim on commit 3acb47d), over the
+architecture's 60 ps at slow.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
 first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit d3f1aba, with the scaled
@@ -237,7 +238,7 @@ doc/notes/calibration-numeric-stop.rst). At reltol 1e-3 it took about 5,900.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply |
 | IREF | input | 100 uA sunk by the bias diode |
-| CLKP, CLKN | input | CML, 0.6 Vpp differential, common mode VDD - 0.3 V, 50 ohm source per side; the output follows the rising edge |
+| CLKP, CLKN | input | CML, 0.6 Vpp differential at the pins (1.2 Vpp open circuit behind 50 ohm a side, into the on-chip 100 ohm), common mode VDD - 0.3 V; the output follows the rising edge. At 0.3 Vpp at the pins the flip-flop clock does not run at the slow corner (scratch transient of decoder, clock and flip-flops, schematic) |
 | D5..D0 | input | Gray code, CMOS, 30 ps edges from 100 ohm. Setup 82 ps and hold 98 ps against the rising clock edge at the pins that takes the word, between the starts of the two edges, at 4 GS/s and every corner (a launch 98 to 168 ps after the edge before, make launch). The benches launch at 133 ps |
 | OUTP, OUTN | output | current outputs into 50 ohm on chip and the load, both to VDD; OUTP sinks the current of every cell whose bit is 1 |
 | TRIM0..TRIM27 | input | four bits a MSB cell (TRIM[4k+3:4k] for cell k+1, bit 3 the sign), two's complement, static after calibration |
