@@ -206,10 +206,9 @@ each case. Each finding below carries its fix or its state.
        edge fell 9.9, 21.7 and 7.8 ps before the centre at typical, slow and fast, so tlaunch is now
        158 ps, where convert at slow reads no wrong code (0.32 LSB at worst; 0.30 LSB at 150 ps). That
        launch was 20 ps short of the first failing one at slow, so tlaunch is now 133 ps, the centre of
-       the 98 to 168 ps that every corner passes.
-     - decoder bench (``window_offset_ps``) at every corner; make launch at every corner: convert passes
-       from 68 to 238 ps at typical, 98 to 168 ps at slow and 48 to 248 ps at fast, and reads no wrong code
-       at 133 ps at any corner (README, extracted core).
+       the 98 to 168 ps that every corner passed before L1.
+     - decoder bench (``window_offset_ps``) at every corner; make launch at every corner, whose windows
+       and convert at 133 ps are in the README (extracted core).
    * - F9
      - The inl bench never applies the calibration reset with CALCLK running, so the logic starts idle only
        because Verilator zeroes its registers.
@@ -330,8 +329,8 @@ measurements were found right.
      - Data window at slow: the benches' 158 ps launch sat within 20 ps of the late edge.
      - moderate
      - ``make launch`` steps the launch by 10 ps at every corner until it fails on each side. The windows
-       are in the README, and every bench launches at 133 ps, the centre of the window the three corners
-       share.
+       are in the README, and every bench launches at 133 ps, 35 ps or more inside the window of every
+       corner.
      - make launch, once, results in the README.
    * - G6
      - The calibration transient stopped with a timestep too small at a comparator decision, and the

@@ -346,3 +346,7 @@ Eight attempts, six on the static decoder and two with a second timing point, le
 134 ps against 60 ps. The XOR pulses and the skew between the rails of a splitter are properties of static
 gates. Gates whose two rails switch together by construction (current-mode or differential cascode voltage
 switch logic) were not tried.
+
+The D1 and D0 paths were later doubled up to level 2, so that they pass a pulse of one period
+(doc/notes/decoder-ramp-runt.rst). The decoder bench, which now also takes the ramp of convert, reads 74.7 ps
+of spread at slow on that circuit.

@@ -33,18 +33,18 @@ terminals are one net, which leaves 189 (`make extracted`). The settle bench at 
 each netlist) gave the same output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
 on the merged netlist against 270 fF on Magic's.
 
-"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit d3f1aba with an empty HOME; "sim" is
+"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 9aa24ee with an empty HOME; "sim" is
 `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off only when it
 is met at all of its corners, and `signoff/pending` lists every row that is not. The benches launch the data
 133 ps after the clock edge (Data launch below).
 
 | Row | Limit | Figure | Corner | Source, run | Met |
 |---|---|---|---|---|---|
-| convert_typical, convert | 0 wrong codes | 0 wrong; worst 0.18, 0.33, 0.18 LSB; full scale 9.97, 9.83, 10.10 mA | typical, slow, fast | extracted, CI | yes |
-| sfdr | at least 34 dBc | 45.5, 44.3, 45.4 dBc | typical, slow, fast | extracted, CI | yes |
+| convert_typical, convert | 0 wrong codes | 0 wrong over the shuffled order and the ramp up and down; worst 0.18, 0.33, 0.18 LSB; full scale 9.97, 9.84, 10.10 mA | typical, slow, fast | extracted, CI | yes |
+| sfdr | at least 34 dBc | 45.5, 45.6, 45.4 dBc | typical, slow, fast | extracted, CI | yes |
 | glitch | at most 1 pV.s | 0.170, 0.233, 0.181 pV.s | typical, slow, fast | extracted, CI | yes |
 | settling | at most 200 ps | 169.7 ps (step 0.13 / 0.12 LSB off 200 ps after the edge) | slow | extracted, CI | yes |
-| power | at most 80 mW | 75.7 mW | typical | extracted, CI | yes |
+| power | at most 80 mW | 76.1 mW | typical | extracted, CI | yes |
 | inl | at most 0.5 LSB | 0.084 to 0.185, 0.099 to 0.289, 0.073 to 0.136 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
 | dnl | at most 0.5 LSB | 0.066 to 0.227, 0.064 to 0.331, 0.074 to 0.191 LSB | typical, slow, fast | extracted, CI | yes |
 | stretch: inl_before_trim | at most 0.5 LSB | 0.145 to 0.244, 0.135 to 0.251, 0.140 to 0.215 LSB | typical, slow, fast | extracted, CI | yes |
@@ -56,11 +56,11 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 | comparator_decision | at most 2 ns | 0.49, 0.90, 0.33 ns | typical, slow, fast | schematic, CI | yes |
 | bias_startup | at most 1 us | 168, 189, 153 ns with the whole converter on the bias lines | typical, slow, fast | extracted core, other blocks schematic, CI | yes |
 | core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.02, 10.09, 10.06 mA, switch gates from real drivers (0.23, 0.44 and 0.37% of full scale on the off side) | typical, slow, fast | extracted, CI | yes |
-| convert_crossed (odec_crossed.toml) | 0 wrong codes | 64 wrong at slow_hot, slow_fast_passives and fast_low_supply (full scale 9.12, 8.87, 9.59 mA, no code more than 0.36 LSB off its line), 0 wrong at fast_cold (10.10 mA) | four crossed corners | extracted, CI | no |
+| convert_crossed (odec_crossed.toml) | 0 wrong codes | 64 wrong at slow_hot, slow_fast_passives and fast_low_supply (full scale 9.12, 8.87, 9.59 mA; at slow_fast_passives code 0 at the start of the ramp, after code 38, is 0.501 LSB off its line, and no other reading more than 0.36 LSB), 0 wrong at fast_cold (10.10 mA) | four crossed corners | extracted, CI | no |
 | settling_crossed (odec_crossed.toml) | at most 200 ps | 213.8 and 206.3 ps (a full-scale step 0.88 and 0.63 LSB short 200 ps after the edge) | slow_hot, slow_fast_passives | extracted, CI | no |
-| stretch: power_5gs | at most 80 mW | 81.9 mW | typical | extracted, CI | no |
+| stretch: power_5gs | at most 80 mW | 82.4 mW | typical | extracted, CI | no |
 | stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.58 LSB), 0 at fast (0.38 LSB); slow not measured | typical, fast | extracted, CI | no |
-| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5 and 43.8 dBc, 0.179 and 0.147 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
+| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5 and 43.8 dBc, 0.187 and 0.147 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
 | stretch: the 5 GS/s rows at slow | | not measured: the flip-flop clock has fewer than four rising edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
@@ -73,7 +73,7 @@ core, termination, the ten switch drivers fed at slave levels, calibration drive
 calibration logic through d_cosim). It reads every code 1.8 ns after the stimulus applies it, one code every
 2 ns, before calibration and 176 ns after it, and runs at reltol 1e-4 (doc/notes/inl-run-cost.rst,
 doc/notes/calibration-numeric-stop.rst). The convert, sfdr, glitch and settle benches pair each flip-flop
-clock edge with the pin period that made it and print the clock's insertion delay, 301, 423 and 231 ps at
+clock edge with the pin period that made it and print the clock's insertion delay, 301, 422 and 231 ps at
 typical, slow and fast in convert (doc/notes/measurement-alignment.rst).
 
 At slow a full-scale step is 0.13 and 0.12 LSB off 200 ps after the flip-flop clock edge, and the held-code
@@ -82,19 +82,20 @@ typical, slow and fast, with no flip-flop bit wrong (`make decoder`, sim on comm
 architecture's 60 ps at slow.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
-first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit d3f1aba, with the scaled
-retimer latches and clock leaves of doc/notes/retimer-power.rst and the thermometer multiplexers in the decoder.
+first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 9aa24ee, with the scaled
+retimer latches and clock leaves of doc/notes/retimer-power.rst, the thermometer multiplexers in the decoder and
+its D1 and D0 paths at twice their former widths (doc/notes/decoder-ramp-runt.rst).
 
 | Block | Before (mW) | Now (mW) |
 |---|---|---|
 | retimers (master, slave, switch driver) | 42.9 | 29.7 |
 | clock receiver, replica and tree | 22.2 | 17.5 |
 | output current (termination and bench load) | 12.0 | 12.2 |
-| decoder | 9.7 | 12.1 |
+| decoder | 9.7 | 12.5 |
 | comparator and reference cell | 1.8 | 1.8 |
 | core (trim sources off the summing node) | 1.2 | 1.6 |
 | bias | 0.8 | 0.8 |
-| total | 90.7 | 75.7 |
+| total | 90.7 | 76.1 |
 
 ### Data launch
 
@@ -106,35 +107,33 @@ LAUNCH_START, LAUNCH_STEP, LAUNCH_EARLIEST and LAUNCH_LATEST set the start, the 
 
 | Corner | First failing, early | Earliest passing | Latest passing | First failing, late |
 |---|---|---|---|---|
-| typical | 58 ps | 68 ps | 238 ps | 248 ps |
-| slow | 88 ps | 98 ps | 168 ps | 178 ps |
-| fast | 38 ps | 48 ps | 248 ps | 258 ps |
-| all three | | 98 ps | 168 ps | |
+| typical | 58 ps | 68 ps | 248 ps | 258 ps |
+| slow | 88 ps | 98 ps | 218 ps | 228 ps |
+| fast | 38 ps | 48 ps | 258 ps | 268 ps |
+| all three | | 98 ps | 218 ps | |
 
-The figures are from the extracted core with the other blocks from their schematics. They come from `make
-launch` on commit 00e9e4a, whose range then ended at 250 ps, so the late side at fast stopped at 248 ps still
-passing. It was continued with the target's own command (`signoff sim signoff/odec.toml convert --corner fast
---at fclk=4e9 --at tlaunch=258e-12 -j 1` and so on) on commit 95fbfef, whose circuits are the same, and the
-range now runs to 370 ps. doc/launch_runs.md holds every run.
+The figures are from the extracted core with the other blocks from their schematics, from `make launch` on
+commit 3acb47d, whose convert sequence ends with the ramp up and down. Four of its chains were run on from
+launches further out by the target's own command, to shorten the sweep, and doc/launch_runs.md holds every run.
 
-The window that the three corners share runs from 98 to 168 ps, and slow sets both of its ends. Every bench
-launches at its centre, 133 ps, which leaves 35 ps to the earliest and the latest passing launch at slow, 65
-and 105 ps at typical and 85 and 115 ps at fast. Inside its window every launch read at most 0.19 LSB off the
-line at typical, 0.42 LSB at slow and 0.19 LSB at fast. The runs that bound the windows fail in different
-ways. At slow the data launched at 88 ps leaves every code within 0.46 LSB of the line but lowers full scale
-to 9.73 mA, under the 9.8 mA that convert allows, so all 64 codes count as wrong, and at 178 ps one code is
-1.40 LSB off. At typical 248 ps lowers full scale to 9.67 mA with 47 codes off the line (3.98 LSB at worst),
-and 58 ps, like 38 ps at fast, leaves an output that fits no pairing with the stimulus (2.04 and 6.46 LSB rms
-at best). At fast 258 ps leaves 52 codes off the line (5.71 LSB at worst, full scale 9.62 mA), and one more
-run at 268 ps fits no pairing (9.54 LSB rms at best).
+The window that the three corners share runs from 98 to 218 ps, and slow sets both of its ends. Every bench
+launches at 133 ps, which leaves 35 and 85 ps to the earliest and the latest passing launch at slow, 65 and
+115 ps at typical and 85 and 125 ps at fast. Inside its window every launch read at most 0.21 LSB off the
+line at typical, 0.33 LSB at slow and 0.27 LSB at fast. The runs that bound the windows fail in different
+ways. At slow the data launched at 88 ps leaves every code within 0.47 LSB of the line but lowers full scale
+to 9.73 mA, under the 9.8 mA that convert allows, so all 64 codes count as wrong, and at 228 ps five codes
+are off the line (0.75 LSB at worst) and full scale is 9.77 mA. At typical 58 ps lowers full scale to
+8.68 mA with 61 codes off the line (9.11 LSB at worst), and 258 ps leaves five codes off the line (1.29 LSB
+at worst). At fast 38 and 268 ps leave an output that fits no pairing with the stimulus (3.94 and 5.35 LSB
+rms at best).
 
 Convert at the benches' launch, `signoff sim signoff/odec.toml convert --corner CORNER --at fclk=4e9 -j 1` on
-commit 95fbfef (extracted core):
+commit 3acb47d (extracted core):
 
 | Corner | Wrong codes | Worst error | Full scale |
 |---|---|---|---|
 | typical | 0 | 0.18 LSB | 9.97 mA |
-| slow | 0 | 0.33 LSB | 9.83 mA |
+| slow | 0 | 0.33 LSB | 9.84 mA |
 | fast | 0 | 0.18 LSB | 10.10 mA |
 
 ### Crossed corners
@@ -152,39 +151,40 @@ step's error 200 ps after the edge printed beside it) at the two slow ones. The 
 1.08 V and 85 C (fast_low_supply), slow process at 1.32 V and -20 C (slow_high_supply), and the passives at
 the opposite extreme of the transistors (slow_fast_passives: ss with bcs resistors and capacitors;
 fast_slow_passives: ff with wcs). Figures are from the extracted core and the schematics of the other blocks,
-one run each. The decoder and settle rows are from commit a77b7f1 (the scaled retimers, the thermometer
-multiplexers and tlaunch 158 ps), the others from commit 4388ecd, whose circuits those benches share. The
-misses are listed in `signoff/pending` under `cross:`.
+one run each. The decoder rows are from commit 3acb47d, whose decoder bench also takes the ramp of convert,
+the settle rows from commit a77b7f1 (the scaled retimers, the thermometer multiplexers and tlaunch 158 ps),
+and the others from commit 4388ecd, whose circuits those benches share. The misses are listed in
+`signoff/pending` under `cross:`.
 
 | Corner | Bench | Figures |
 |---|---|---|
 | fast_cold | comparator | offset_mv 0.04395, noise_mv 0.2591, decision_ns 0.2706 |
-| fast_cold | decoder | dec_spread_ps 37.57, ck_swing 1.427, ck_rise_ps 29.67, window_offset_ps 3.554, ff_errors 0 |
+| fast_cold | decoder | dec_spread_ps 24.69, ck_swing 1.43, ck_rise_ps 29.63, window_offset_ps 34.38, ff_errors 0 |
 | fast_cold | settle | settle_ps 161.2, step_error_rise_lsb 0.09472, step_error_fall_lsb 0.0951 |
 | fast_cold | startup | startup_ns 106.7, loop_gain 0.2482 |
 | fast_cold | trim | step_error_pct 14.51, range_low_lsb -0.9333, range_high_lsb 1.02, switch_drop_mv 8.31 |
 | fast_low_supply | comparator | offset_mv 0.01465, noise_mv 0.3813, decision_ns 0.4381 |
-| fast_low_supply | decoder | dec_spread_ps 59.59, ck_swing 1.171, ck_rise_ps 45.43, window_offset_ps 6.131, ff_errors 0 |
+| fast_low_supply | decoder | dec_spread_ps 36.28, ck_swing 1.169, ck_rise_ps 45.38, window_offset_ps 42.22, ff_errors 0 |
 | fast_low_supply | settle | settle_ps 162.4, step_error_rise_lsb -0.198, step_error_fall_lsb -0.1896 |
 | fast_low_supply | startup | startup_ns 99.85, loop_gain 0.424 |
 | fast_low_supply | trim | step_error_pct 9.721, range_low_lsb -0.8779, range_high_lsb 0.9105, switch_drop_mv 14.02 |
 | fast_slow_passives | comparator | offset_mv 0.6201, noise_mv 0.4293, decision_ns 0.3414 |
-| fast_slow_passives | decoder | dec_spread_ps 39.79, ck_swing 1.411, ck_rise_ps 32.99, window_offset_ps 6.149, ff_errors 0 |
+| fast_slow_passives | decoder | dec_spread_ps 26.85, ck_swing 1.412, ck_rise_ps 32.77, window_offset_ps 37.07, ff_errors 0 |
 | fast_slow_passives | settle | settle_ps 179.8, step_error_rise_lsb 0.2775, step_error_fall_lsb 0.2828 |
 | fast_slow_passives | startup | startup_ns 106.2, loop_gain 0.2604 |
 | fast_slow_passives | trim | step_error_pct 13.8, range_low_lsb -0.9228, range_high_lsb 0.9939, switch_drop_mv 10.31 |
 | slow_fast_passives | comparator | offset_mv -0.03418, noise_mv 0.2502, decision_ns 0.8299 |
-| slow_fast_passives | decoder | dec_spread_ps 134, ck_swing 1.182, ck_rise_ps 59.42, window_offset_ps -5.987, ff_errors 0 |
+| slow_fast_passives | decoder | dec_spread_ps 74.63, ck_swing 1.183, ck_rise_ps 59.32, window_offset_ps 42.72, ff_errors 0 |
 | slow_fast_passives | settle | settle_ps 203.4, step_error_rise_lsb -0.5792, step_error_fall_lsb -0.5185 |
 | slow_fast_passives | startup | startup_ns 116.3, loop_gain 0.4034 |
 | slow_fast_passives | trim | not measured: ngspice had not finished after 10 minutes (patience = 3 triples every time-out); see build/cross/slow_fast_passives-trim/spec/trim/slow_fast_passives/run.log |
 | slow_high_supply | comparator | offset_mv 0.004883, noise_mv 0.2618, decision_ns 0.4078 |
-| slow_high_supply | decoder | dec_spread_ps 62.25, ck_swing 1.462, ck_rise_ps 39.49, window_offset_ps 7.614, ff_errors 0 |
+| slow_high_supply | decoder | dec_spread_ps 35.01, ck_swing 1.458, ck_rise_ps 39.59, window_offset_ps 45.12, ff_errors 0 |
 | slow_high_supply | settle | settle_ps 179.6, step_error_rise_lsb 0.1842, step_error_fall_lsb 0.1825 |
 | slow_high_supply | startup | startup_ns 117.8, loop_gain 0.2349 |
 | slow_high_supply | trim | step_error_pct 13.15, range_low_lsb -0.9346, range_high_lsb 1.027, switch_drop_mv 9.823 |
 | slow_hot | comparator | offset_mv -0.004883, noise_mv 0.3659, decision_ns 0.7406 |
-| slow_hot | decoder | dec_spread_ps 138.4, ck_swing 1.152, ck_rise_ps 64.2, window_offset_ps -4.248, ff_errors 0 |
+| slow_hot | decoder | dec_spread_ps 78.94, ck_swing 1.155, ck_rise_ps 64.04, window_offset_ps 42.92, ff_errors 0 |
 | slow_hot | settle | settle_ps 213.9, step_error_rise_lsb -0.8682, step_error_fall_lsb -0.8715 |
 | slow_hot | startup | startup_ns 132, loop_gain 0.3646 |
 | slow_hot | trim | step_error_pct 14.38, range_low_lsb -0.8634, range_high_lsb 0.8763, switch_drop_mv 18.57 |
@@ -205,27 +205,33 @@ SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. 
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages it
 needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
 
-The CI run of commit d3f1aba (`.ci/run` on a fresh clone, empty HOME, 8 cores, two other simulations
-running beside it) took 2,630 s against the 45 minutes that the whole run is held to, and `times` at its end
-gave 13,916 s of user and 41 s of system CPU for everything it ran, close to two hours on a CI machine of
-two cores. The signoff run of odec.toml took 2,303 s for its rows and 277 s for its fault,
-odec_crossed.toml 537 s and odec_core.toml under a minute, side by side. Wall time of each bench's runs, from
-the start of its deck to the end of its log, summed, with eight or more runs sharing the eight cores:
+The CI run of commit 9aa24ee (`.ci/run` on a fresh clone, empty HOME, 8 cores, nothing else running) took
+2,279 s against the 45 minutes that the whole run is held to, and `times` at its end gave 13,826 s of user
+and 44 s of system CPU for everything it ran, close to two hours on a CI machine of two cores. The signoff
+run of odec.toml took 1,740 s for its rows and 485 s for its fault, odec_crossed.toml 809 s and
+odec_core.toml under a minute, side by side. Convert takes the ramp up and down after the shuffled order, 206
+words against 78, and its runs take about 2.5 times the timepoints that they took without it. Wall time of
+each bench's runs, from the start of its deck to the end of its log, summed, with eight or more runs sharing
+the eight cores:
 
 | Bench | Runs | Summed wall time | Longest run | Timepoints a run |
 |---|---|---|---|---|
-| inl | 15 | 8,671 s | 690 s | 12,535 to 13,762 |
-| sfdr | 6 | 2,755 s | 561 s | 5,141 to 7,917 |
-| convert | 6 | 2,140 s | 502 s | 2,824 to 4,470 |
-| convert, crossed corners | 4 | 1,760 s | 532 s | 3,313 to 4,812 |
-| glitch | 6 | 1,670 s | 343 s | 2,678 to 4,742 |
-| power | 2 | 876 s | 509 s | 6,059 to 7,045 |
-| comparator | 18 | 402 s | 27 s | |
-| trim | 3 | 336 s | 129 s | |
-| settle, crossed corners | 2 | 335 s | 176 s | 984 to 1,036 |
-| settle | 2 | 211 s | 119 s | 779 to 1,035 |
-| startup | 3 | 209 s | 79 s | |
-| core (odec_core.toml) | 3 | 37 s | 14 s | |
+| inl | 15 | 5,708 s | 544 s | 12,535 to 13,762 |
+| convert | 6 | 3,253 s | 751 s | 7,148 to 11,317 |
+| convert, crossed corners | 4 | 2,673 s | 805 s | 8,458 to 12,306 |
+| sfdr | 6 | 1,840 s | 381 s | 5,137 to 7,921 |
+| glitch | 6 | 1,110 s | 248 s | 2,665 to 4,742 |
+| power | 2 | 612 s | 356 s | 6,062 to 7,042 |
+| settle, crossed corners | 2 | 291 s | 157 s | 984 to 1,036 |
+| comparator | 18 | 290 s | 19 s | |
+| trim | 3 | 208 s | 77 s | |
+| startup | 3 | 165 s | 60 s | |
+| settle | 2 | 134 s | 76 s | 779 to 1,035 |
+| core (odec_core.toml) | 3 | 39 s | 15 s | |
+
+The CI run of commit d3f1aba, with two other simulations running beside it, took 2,630 s and 13,916 s of
+user CPU, and its fifteen inl runs, with the same timepoints as above, summed 8,671 s of wall time, so these
+sums follow the load of the machine as much as the benches.
 
 The same sum was 19,233 s for the fifteen inl runs of commit 7eea273, which simulated the whole converter. The
 inl bench now holds about 510 devices against about 1,160, and at the reltol of 1e-4 that the calibration's
@@ -239,7 +245,7 @@ doc/notes/calibration-numeric-stop.rst). At reltol 1e-3 it took about 5,900.
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply |
 | IREF | input | 100 uA sunk by the bias diode |
 | CLKP, CLKN | input | CML, 0.6 Vpp differential at the pins (1.2 Vpp open circuit behind 50 ohm a side, into the on-chip 100 ohm), common mode VDD - 0.3 V; the output follows the rising edge. At 0.3 Vpp at the pins the flip-flop clock does not run at the slow corner (scratch transient of decoder, clock and flip-flops, schematic) |
-| D5..D0 | input | Gray code, CMOS, 30 ps edges from 100 ohm. Setup 82 ps and hold 98 ps against the rising clock edge at the pins that takes the word, between the starts of the two edges, at 4 GS/s and every corner (a launch 98 to 168 ps after the edge before, make launch). The benches launch at 133 ps |
+| D5..D0 | input | Gray code, CMOS, 30 ps edges from 100 ohm. Setup 32 ps and hold 98 ps against the rising clock edge at the pins that takes the word, between the starts of the two edges, at 4 GS/s and every corner (a launch 98 to 218 ps after the edge before, make launch). The benches launch at 133 ps |
 | OUTP, OUTN | output | current outputs into 50 ohm on chip and the load, both to VDD; OUTP sinks the current of every cell whose bit is 1 |
 | TRIM0..TRIM27 | input | four bits a MSB cell (TRIM[4k+3:4k] for cell k+1, bit 3 the sign), two's complement, static after calibration |
 | CALSEL0..CALSEL6 | input | one-hot, routes MSB cell k+1 to SENSE; all low in operation |
