@@ -349,4 +349,5 @@ switch logic) were not tried.
 
 The D1 and D0 paths were later doubled up to level 2, so that they pass a pulse of one period
 (doc/notes/decoder-ramp-runt.rst). The decoder bench, which now also takes the ramp of convert, reads 74.7 ps
-of spread at slow on that circuit.
+of spread at slow on that circuit (``signoff sim signoff/odec.toml decoder --corner slow`` on commit 3acb47d,
+schematic).
