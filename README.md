@@ -79,8 +79,7 @@ typical, slow and fast in convert (doc/notes/measurement-alignment.rst).
 At slow a full-scale step is 0.13 and 0.12 LSB off 200 ps after the flip-flop clock edge, and the held-code
 clock ripple is 11.3 mV (settle bench, CI). The decoder spreads its outputs over 37.9, 74.7 and 26.8 ps at
 typical, slow and fast, with no flip-flop bit wrong (`make decoder`, sim on commit 3acb47d, decoder, clock
-and flip-flops from their schematics), over the
-architecture's 60 ps at slow.
+and flip-flops from their schematics), over the architecture's 60 ps at slow.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
 first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 9aa24ee, with the scaled
