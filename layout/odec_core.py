@@ -223,6 +223,11 @@ def source_pieces():
 RAIL_ORDER = ["sign", "trim2", "trim1", "trim0", "VSS", "VDD", "n"]
 GROUP_OUTER = 2.2
 GROUP_PTAP = (-1.64, -0.64)
+# a second substrate tie just past the group's inner edge, from its width: the outer and the channel tie alone
+# are 41.2 um apart, which would leave the middle of the group 20.6 um from the nearer (LU.b allows 20)
+GROUP_INNER_PTAP = (0.3, 1.3)
+# LU.b: most distance from any part of N+ active to a substrate tie
+TIE_REACH = 20.0
 # jumpers between stack halves, innermost first: (layer, tracks above the riser pads)
 JUMPERS = [("M3", 1), ("M4", 0), ("M4", 1)]
 
@@ -373,11 +378,14 @@ def draw_group(canvas):
         low, high = min(xs) - 0.2, max(xs) + 0.2
         if net in ("n", "sign", "VSS"):
             high = width
+        if net == "VSS":
+            high = width + GROUP_INNER_PTAP[0] + 0.45
         if net in ("VDD", "VSS"):
             low = -GROUP_OUTER
         canvas.box(M2, low, rail[net] - 0.15, high, rail[net] + 0.15)
     points["VDD"] = (-GROUP_OUTER, rail["VDD"])
     canvas.via(M1, (GROUP_PTAP[0] + GROUP_PTAP[1]) / 2, rail["VSS"])
+    canvas.via(M1, width + GROUP_INNER_PTAP[0] + 0.25, rail["VSS"])
     canvas.box(M1, 0.3, vbn_low, width, vbn_low + 0.3)
     inner = width - 0.3
     for net, y, lower in (("n", rail["n"], M2), ("sign", rail["sign"], M2), ("VSS", rail["VSS"], M2), ("VBN", vbn_low + 0.15, M1)):
@@ -613,6 +621,9 @@ def build():
     canvas.ptap(mirror_x(left_origin + GROUP_PTAP[1]), column_bottom, 1.0, ptap_top - column_bottom)
     for x0, x1 in channel_ptap:
         canvas.ptap(x0, column_bottom, 1.0, ptap_top - column_bottom)
+    inner_ptap = [left_origin + group["width"] + edge for edge in GROUP_INNER_PTAP]
+    canvas.ptap(inner_ptap[0], column_bottom, 1.0, ptap_top - column_bottom)
+    canvas.ptap(mirror_x(inner_ptap[1]), column_bottom, 1.0, ptap_top - column_bottom)
 
     # unit array
     unit_cell = layout.create_cell("odec_core_unit")
@@ -797,7 +808,30 @@ def build():
 
     for layer, text, x, y in labels:
         canvas.label(layer, text, x, y)
+    far = beyond_tie_reach(layout, top)
+    assert not far, f"N+ active more than {TIE_REACH:g} um from a substrate tie at " + ", ".join(
+        f"({box.left:.2f}, {box.bottom:.2f})" for box in far)
     return layout, top
+
+
+def beyond_tie_reach(layout, top):
+    """Boxes of the parts of N+ active outside NWell that lie farther than TIE_REACH from every substrate tie.
+
+    The tie is P+ active outside NWell. It is grown as the kit's deck grows it for LU.b, in steps of 0.5 um with
+    the corners cut to an octagon, which reaches 8% past TIE_REACH along a diagonal; the ties here are long
+    strips, and every device lies beside one of their straight sides.
+    """
+    def region(name):
+        index = layout.find_layer(*name)
+        return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    activ, psd, nsd_block, nwell = (region(name) for name in ((1, 0), (14, 0), (7, 21), (31, 0)))
+    ties = (activ & psd) - nwell
+    n_active = activ - psd - nsd_block - nwell
+    step = round(0.5 / layout.dbu)
+    reach = ties.dup()
+    for _ in range(round(TIE_REACH / 0.5)):
+        reach = reach.sized(step, step, 1)
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (n_active - reach).each_merged()]
 
 
 if __name__ == "__main__":

@@ -69,6 +69,16 @@ from the VBN trunk. The groups of MSB cells 1 to 4 stand on the left and those o
 the right. The reference and binary cascodes sit above the centre of the array, with their gates on one VBC
 line.
 
+The groups of each side have three substrate ties running the whole height of the column: one outside the
+groups, one in the channel beside the array, and one 0.3 um past the groups' inner edge (on the left under
+the trunk nearest the groups). Each group's VSS rail reaches the outer and the inner tie. Rule LU.b allows
+20 um from any part of N+ active to a tie. The outer and the channel ties alone, 41.2 um apart, would leave
+the middle of each group, in its trim sources and in the switches below them, up to 20.6 um from the nearer
+one; with the inner tie no part of N+ active is more than 14.1 um from a tie. The kit's KLayout deck passes
+an active area when any part of it lies within reach, so ``layout/odec_core.py`` measures every part and
+stops when one is beyond reach. In the merged extracted netlist the inner tie adds 0.33 fF to VSS from the
+sign node of cell 4, whose trunk runs over it, 0.28 fF to VBN and less than 0.1 fF to any other net.
+
 Each group holds the main and cal cascodes, the trim sources, the sign unit's tenth (xu8a to xu8d), and the
 trim and sign switches. The switches hang from one row at the bottom of the group, those to VDD first and
 those to the summing node at the end towards the array, so the summing-node rail runs only over them and
