@@ -25,15 +25,17 @@ eight-unit reference cell by a comparator and a binary search in logic.
 
 ## Results
 
-The core (unit array, trim sources, switch pairs, cascodes) is drawn by `layout/odec_core.py` and every
-bench of `signoff/odec.toml` simulates it extracted (capacitance only), with the other blocks from their
-schematics. Magic writes each finger as a transistor of its own, 886 in all, so `layout/merge_fingers.py`
-turns the fingers of one size on the same four nets into one device with m and drops the dummies whose four
-terminals are one net, which leaves 189 (`make extracted`). The settle bench at typical (signoff sim, once on
-each netlist) gave the same output to 1.2 nV at every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP
-on the merged netlist against 270 fF on Magic's.
+The core (unit array, trim sources, switch pairs, cascodes) is drawn by `layout/odec_core.py` and every bench
+of `signoff/odec.toml` simulates it extracted (capacitance only), with the other blocks from their schematics.
+No part of its N+ active lies more than 14.1 um from a substrate tie, and `make layout` stops when a part lies
+more than the 20 um of rule LU.b from one (doc/notes/core-layout.rst). Magic writes each finger as a
+transistor of its own, 886 in all, so `layout/merge_fingers.py` turns the fingers of one size on the same four
+nets into one device with m and drops the dummies whose four terminals are one net, which leaves 189 (`make
+extracted`). The settle bench at typical (signoff sim, once on each netlist) gave the same output to 1.2 nV at
+every timepoint with both netlists in 20% less time. Its ac probe reads 261 fF at OUTP on the merged netlist
+against 270 fF on Magic's.
 
-"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit 9aa24ee with an empty HOME; "sim" is
+"CI" is the `signoff run` of `.ci/run` on a fresh clone of commit dc5d3b9 with an empty HOME; "sim" is
 `signoff sim signoff/odec.toml BENCH --corner CORNER` on the same circuits. A row is signed off only when it
 is met at all of its corners, and `signoff/pending` lists every row that is not. The benches launch the data
 133 ps after the clock edge (Data launch below).
@@ -45,9 +47,9 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 | glitch | at most 1 pV.s | 0.170, 0.233, 0.181 pV.s | typical, slow, fast | extracted, CI | yes |
 | settling | at most 200 ps | 169.7 ps (step 0.13 / 0.12 LSB off 200 ps after the edge) | slow | extracted, CI | yes |
 | power | at most 80 mW | 76.1 mW | typical | extracted, CI | yes |
-| inl | at most 0.5 LSB | 0.084 to 0.185, 0.099 to 0.289, 0.073 to 0.136 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
-| dnl | at most 0.5 LSB | 0.066 to 0.227, 0.064 to 0.331, 0.074 to 0.191 LSB | typical, slow, fast | extracted, CI | yes |
-| stretch: inl_before_trim | at most 0.5 LSB | 0.145 to 0.244, 0.135 to 0.251, 0.140 to 0.215 LSB | typical, slow, fast | extracted, CI | yes |
+| inl | at most 0.5 LSB | 0.066 to 0.164, 0.051 to 0.234, 0.052 to 0.177 LSB after calibration, five samples a corner | typical, slow, fast | extracted, CI | yes |
+| dnl | at most 0.5 LSB | 0.062 to 0.124, 0.057 to 0.239, 0.044 to 0.088 LSB | typical, slow, fast | extracted, CI | yes |
+| stretch: inl_before_trim | at most 0.5 LSB | 0.117 to 0.281, 0.103 to 0.282, 0.117 to 0.257 LSB | typical, slow, fast | extracted, CI | yes |
 | trim_step_error | at most 10% | 8.0, 5.4, 8.8% | typical, slow, fast | extracted, CI | yes |
 | trim_range_low, trim_range_high | at most -0.85, at least +0.85 LSB | -0.910 and +0.978 LSB at worst | typical, slow, fast | extracted, CI | yes |
 | trim_switch_drop | at most 20 mV | 17.3 mV | slow | extracted, CI | yes |
@@ -57,10 +59,10 @@ is met at all of its corners, and `signoff/pending` lists every row that is not.
 | bias_startup | at most 1 us | 168, 189, 153 ns with the whole converter on the bias lines | typical, slow, fast | extracted core, other blocks schematic, CI | yes |
 | core_fullscale (odec_core.toml) | 9.8 to 10.2 mA | 10.02, 10.09, 10.06 mA, switch gates from real drivers (0.23, 0.44 and 0.37% of full scale on the off side) | typical, slow, fast | extracted, CI | yes |
 | convert_crossed (odec_crossed.toml) | 0 wrong codes | 64 wrong at slow_hot, slow_fast_passives and fast_low_supply (full scale 9.12, 8.87, 9.59 mA; at slow_fast_passives code 0 at the start of the ramp, after code 38, is 0.501 LSB off its line, and no other reading more than 0.36 LSB), 0 wrong at fast_cold (10.10 mA) | four crossed corners | extracted, CI | no |
-| settling_crossed (odec_crossed.toml) | at most 200 ps | 213.8 and 206.3 ps (a full-scale step 0.88 and 0.63 LSB short 200 ps after the edge) | slow_hot, slow_fast_passives | extracted, CI | no |
+| settling_crossed (odec_crossed.toml) | at most 200 ps | 213.8 and 206.5 ps (a full-scale step 0.88 and 0.63 LSB short 200 ps after the edge) | slow_hot, slow_fast_passives | extracted, CI | no |
 | stretch: power_5gs | at most 80 mW | 82.4 mW | typical | extracted, CI | no |
-| stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.58 LSB), 0 at fast (0.38 LSB); slow not measured | typical, fast | extracted, CI | no |
-| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5 and 43.8 dBc, 0.187 and 0.147 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
+| stretch: convert_5gs | 0 wrong codes | 7 wrong at typical (0.58 LSB), 0 at fast (0.39 LSB); slow not measured | typical, fast | extracted, CI | no |
+| stretch: sfdr_5gs, glitch_5gs | at least 34 dBc, at most 1 pV.s | 44.5 and 43.8 dBc, 0.189 and 0.147 pV.s at typical and fast; slow not measured | typical, fast | extracted, CI | partly |
 | stretch: the 5 GS/s rows at slow | | not measured: the flip-flop clock has fewer than four rising edges at 5 GHz at slow | slow | CI | no |
 | sndr_model, model_agreement, logic and flow rows | | not built | | | no |
 
@@ -76,13 +78,19 @@ doc/notes/calibration-numeric-stop.rst). The convert, sfdr, glitch and settle be
 clock edge with the pin period that made it and print the clock's insertion delay, 301, 422 and 231 ps at
 typical, slow and fast in convert (doc/notes/measurement-alignment.rst).
 
+ngspice hands out the mismatch draws of a seed to the devices in the order of the netlist, so the samples
+follow the order in which Magic lists the core's devices, which a change of the layout can alter. On the
+extracted netlist of commit dc5d3b9, inl at slow sample 2 reads 0.125 LSB (dnl 0.161, CI); with the same
+devices and capacitors but the devices listed in the order of the commit before it, 0.289 LSB (dnl 0.331,
+sim), the same to five digits as on that commit's own netlist (sim).
+
 At slow a full-scale step is 0.13 and 0.12 LSB off 200 ps after the flip-flop clock edge, and the held-code
 clock ripple is 11.3 mV (settle bench, CI). The decoder spreads its outputs over 37.9, 74.7 and 26.8 ps at
 typical, slow and fast, with no flip-flop bit wrong (`make decoder`, sim on commit 3acb47d, decoder, clock
 and flip-flops from their schematics), over the architecture's 60 ps at slow.
 
 Power by block at typical, from the power bench's own supply for each kind of block (extracted core). The
-first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit 9aa24ee, with the scaled
+first column is the circuit of commit 4ce32a9 (sim), the second the CI run of commit dc5d3b9, with the scaled
 retimer latches and clock leaves of doc/notes/retimer-power.rst, the thermometer multiplexers in the decoder and
 its D1 and D0 paths at twice their former widths (doc/notes/decoder-ramp-runt.rst).
 
@@ -205,10 +213,10 @@ SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. 
 failing item stands in `signoff/pending`, which `make check` prints. `.ci/run` installs the Python packages it
 needs from PyPI (pytest, numpy, matplotlib, klayout) and the Debian packages make, g++ and python3-venv.
 
-The CI run of commit 9aa24ee (`.ci/run` on a fresh clone, empty HOME, 8 cores, nothing else running) took
-2,279 s against the 45 minutes that the whole run is held to, and `times` at its end gave 13,826 s of user
-and 44 s of system CPU for everything it ran, close to two hours on a CI machine of two cores. The signoff
-run of odec.toml took 1,740 s for its rows and 485 s for its fault, odec_crossed.toml 809 s and
+The CI run of commit dc5d3b9 (`.ci/run` on a fresh clone, empty HOME, 8 cores, nothing else running) took
+1,708 s against the 45 minutes that the whole run is held to, and `times` at its end gave 10,840 s of user
+and 37 s of system CPU for everything it ran, which on a CI machine of two cores would be about 90 minutes of simulation. The
+signoff run of odec.toml took 1,356 s for its rows and 308 s for its fault, odec_crossed.toml 708 s and
 odec_core.toml under a minute, side by side. Convert takes the ramp up and down after the shuffled order, 206
 words against 78, and its runs take about 2.5 times the timepoints that they took without it. Wall time of
 each bench's runs, from the start of its deck to the end of its log, summed, with eight or more runs sharing
@@ -216,18 +224,21 @@ the eight cores:
 
 | Bench | Runs | Summed wall time | Longest run | Timepoints a run |
 |---|---|---|---|---|
-| inl | 15 | 5,708 s | 544 s | 12,535 to 13,762 |
-| convert | 6 | 3,253 s | 751 s | 7,148 to 11,317 |
-| convert, crossed corners | 4 | 2,673 s | 805 s | 8,458 to 12,306 |
-| sfdr | 6 | 1,840 s | 381 s | 5,137 to 7,921 |
-| glitch | 6 | 1,110 s | 248 s | 2,665 to 4,742 |
-| power | 2 | 612 s | 356 s | 6,062 to 7,042 |
-| settle, crossed corners | 2 | 291 s | 157 s | 984 to 1,036 |
-| comparator | 18 | 290 s | 19 s | |
-| trim | 3 | 208 s | 77 s | |
-| startup | 3 | 165 s | 60 s | |
-| settle | 2 | 134 s | 76 s | 779 to 1,035 |
-| core (odec_core.toml) | 3 | 39 s | 15 s | |
+| inl | 15 | 4,746 s | 437 s | 12,521 to 13,778 |
+| convert | 6 | 2,612 s | 650 s | 7,143 to 11,317 |
+| convert, crossed corners | 4 | 2,249 s | 703 s | 8,458 to 12,306 |
+| sfdr | 6 | 1,357 s | 279 s | 5,148 to 7,921 |
+| glitch | 6 | 812 s | 181 s | 2,651 to 4,742 |
+| power | 2 | 414 s | 241 s | 6,062 to 7,042 |
+| comparator | 18 | 231 s | 17 s | |
+| settle, crossed corners | 2 | 225 s | 117 s | 984 to 1,036 |
+| trim | 3 | 144 s | 54 s | |
+| startup | 3 | 98 s | 37 s | |
+| settle | 2 | 93 s | 53 s | 779 to 1,035 |
+| core (odec_core.toml) | 3 | 32 s | 13 s | |
+
+The CI run of commit 9aa24ee, with the same benches and timepoints within 1% of these, took 2,279 s and
+13,826 s of user CPU on eight cores, so these times follow the state of the machine as much as the benches.
 
 The CI run of commit d3f1aba, with two other simulations running beside it, took 2,630 s and 13,916 s of
 user CPU, and its fifteen inl runs, with the same timepoints as above, summed 8,671 s of wall time, so these
