@@ -39,7 +39,7 @@ SIGN_UNIT = {"1": (0, 0), "3": (1, 0), "4": (2, 1), "2": (3, 1), "5": (4, 6), "7
 
 GRID = 0.005
 M1, M2, M3, M4, M5 = "M1", "M2", "M3", "M4", "M5"
-LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0),
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "nSDBlock": (7, 21), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), M1: (8, 0), "Via1": (19, 0), M2: (10, 0), "Via2": (29, 0), M3: (30, 0),
           "Via3": (49, 0), M4: (50, 0), "Via4": (66, 0), M5: (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 TM1 = "TopMetal1"
 LABEL_LAYERS = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), TM1: (126, 25)}
@@ -262,6 +262,8 @@ def draw_group(canvas):
     width = max(sources_end + 0.8, 0.7 + row_width + 0.5)
     points["width"] = width
     rails = {name: [] for name in RAIL_ORDER}
+    # the VSS rail runs on past the group's inner edge onto the inner substrate tie
+    inner_tie_via = width + GROUP_INNER_PTAP[0] + 0.25
 
     # trim and sign switches, right-aligned; gates named as in odec_msb_cell
     x = width - 0.5 - row_width
@@ -376,16 +378,16 @@ def draw_group(canvas):
     # rails: summing node, sign and both supplies reach the edges
     for net, xs in rails.items():
         low, high = min(xs) - 0.2, max(xs) + 0.2
-        if net in ("n", "sign", "VSS"):
+        if net in ("n", "sign"):
             high = width
         if net == "VSS":
-            high = width + GROUP_INNER_PTAP[0] + 0.45
+            high = inner_tie_via + 0.2
         if net in ("VDD", "VSS"):
             low = -GROUP_OUTER
         canvas.box(M2, low, rail[net] - 0.15, high, rail[net] + 0.15)
     points["VDD"] = (-GROUP_OUTER, rail["VDD"])
     canvas.via(M1, (GROUP_PTAP[0] + GROUP_PTAP[1]) / 2, rail["VSS"])
-    canvas.via(M1, width + GROUP_INNER_PTAP[0] + 0.25, rail["VSS"])
+    canvas.via(M1, inner_tie_via, rail["VSS"])
     canvas.box(M1, 0.3, vbn_low, width, vbn_low + 0.3)
     inner = width - 0.3
     for net, y, lower in (("n", rail["n"], M2), ("sign", rail["sign"], M2), ("VSS", rail["VSS"], M2), ("VBN", vbn_low + 0.15, M1)):
@@ -824,7 +826,7 @@ def beyond_tie_reach(layout, top):
     def region(name):
         index = layout.find_layer(*name)
         return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-    activ, psd, nsd_block, nwell = (region(name) for name in ((1, 0), (14, 0), (7, 21), (31, 0)))
+    activ, psd, nsd_block, nwell = (region(LAYERS[name]) for name in ("Activ", "pSD", "nSDBlock", "NWell"))
     ties = (activ & psd) - nwell
     n_active = activ - psd - nsd_block - nwell
     step = round(0.5 / layout.dbu)

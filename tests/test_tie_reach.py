@@ -2,7 +2,7 @@ import klayout.db as db
 
 import odec_core
 
-ACTIV, PSD, NSD_BLOCK, NWELL = (1, 0), (14, 0), (7, 21), (31, 0)
+ACTIV, PSD, NSD_BLOCK, NWELL = (odec_core.LAYERS[name] for name in ("Activ", "pSD", "nSDBlock", "NWell"))
 
 
 def layout_with(boxes):
