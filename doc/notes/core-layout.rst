@@ -77,7 +77,10 @@ the middle of each group, in its trim sources and in the switches below them, up
 one; with the inner tie no part of N+ active is more than 14.1 um from a tie. The kit's KLayout deck passes
 an active area when any part of it lies within reach, so ``layout/odec_core.py`` measures every part and
 stops when one is beyond reach. In the merged extracted netlist the inner tie adds 0.33 fF to VSS from the
-sign node of cell 4, whose trunk runs over it, 0.28 fF to VBN and less than 0.1 fF to any other net.
+sign node of cell 4, whose trunk runs over it, 0.28 fF to VBN and less than 0.1 fF to any other net. These
+distances were measured on the drawn layout of commit dc5d3b9 and of the commit before it, with the measure of
+``layout/odec_core.py`` at reaches stepped by 0.5 um and from the tie coordinates, and the capacitances by
+comparing the two commits' extracted netlists (``make extracted``) net pair by net pair.
 
 Each group holds the main and cal cascodes, the trim sources, the sign unit's tenth (xu8a to xu8d), and the
 trim and sign switches. The switches hang from one row at the bottom of the group, those to VDD first and
